@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile                      umafvf build, simulation and sign-off targets
+# ==============================================================================
+
+CONFIG  := signoff/umafvf.toml
+CORNER  ?= tt
+BENCHES := function dc load_step psrr loop_fvf loop_buffer loop_outer \
+           startup bias_start quiescent
+BLOCKS  := bias_block control_block core_block
+TYPICAL := function dc load_step psrr quiescent startup bias_start
+
+CROSSING_CORNERS := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := function dc bias_block control_block core_block
+
+.PHONY: all typical test signoff netlists crossings $(BENCHES) $(BLOCKS)
+
+all: netlists test
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+netlists: cells/umafvf_cap.spice
+
+cells/umafvf_cap.spice: cells/umafvf_cap.tcl
+	tclsh $<
+
+# ------------------------------------------------------------------------------
+# Main job: the whole regulator at the typical corner
+# ------------------------------------------------------------------------------
+typical: netlists
+	@for bench in $(TYPICAL); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Tests of the measurements
+# ------------------------------------------------------------------------------
+test:
+	tclsh tests/all.tcl
+
+# ------------------------------------------------------------------------------
+# One bench at one corner: make load_step CORNER=ss_cold
+# ------------------------------------------------------------------------------
+$(BENCHES) $(BLOCKS): netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+signoff: netlists
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Crossings, outside sign-off; results go to build/crossings.txt
+# ------------------------------------------------------------------------------
+crossings: netlists
+	@mkdir -p build
+	@for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner; \
+	    done; \
+	done 2>&1 | tee build/crossings.txt

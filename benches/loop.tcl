@@ -1,0 +1,190 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# loop.tcl                      loop-gain bench, loop broken in place
+# ==============================================================================
+# The loops close inside umafvf_core and umafvf_control, so the break cannot be
+# wired in a deck. The netlist that signoff hands over (schematic or extracted)
+# is copied with one net split at the inputs that the loop feeds, a probe is
+# put across the split, and benches/loop.sp is run against it.
+
+set root [pwd]
+set usage "usage: tclsh benches/loop.tcl fvf|buffer|outer"
+
+proc fail {message} {
+    puts stderr "loop.tcl: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Break points
+# ------------------------------------------------------------------------------
+# Each rule names the net to split and the device terminals moved to the load
+# side: a model pattern, the terminals (d g s b) and the nets that the other
+# terminals must sit on, or an instance-name pattern. Matching by connection
+# keeps the rule valid on a flat extracted netlist, where names are lost.
+#   fvf     the buffer input (M8's gate on z), on the path to the pass gate.
+#           Split at the pass gates themselves, the DC return through the
+#           0.1 ohm pin and the vin-referenced z node has the wrong sign, so
+#           the double-injection gain is negative at DC and unreadable.
+#   buffer  the gate of the shunt device M10, in the buffer's own FVF loop
+#   outer   the amplifier output vbuf, at the level shifter M6 and the
+#           one-weighted input device
+set rules {
+    fvf    {net z     match {{model *pfet_01v8_lvt terminal g where {s vgp}}}}
+    buffer {net shunt match {{model *nfet_01v8* terminal g where {d vgp}}}}
+    outer  {net vbuf  match {{name xm6* terminal {s b}} {name xmin_buf* terminal g}}}
+}
+
+if {[llength $argv] != 1 || ![dict exists $rules [lindex $argv 0]]} {
+    fail $usage
+}
+set loop [lindex $argv 0]
+set rule [dict get $rules $loop]
+set net [dict get $rule net]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; run this bench through signoff"
+    }
+}
+set dir $env(SIGNOFF_DIR)
+
+# ------------------------------------------------------------------------------
+# Read the netlist
+# ------------------------------------------------------------------------------
+# Continuation lines are joined first, so that a device is one line.
+proc read_lines {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+    return $lines
+}
+
+set terminals {d 0 g 1 s 2 b 3}
+
+proc matches {fields clause} {
+    global terminals
+    set name [string tolower [lindex $fields 0]]
+    if {[dict exists $clause name]} {
+        return [string match [dict get $clause name] $name]
+    }
+    set model ""
+    foreach field [lrange $fields 5 end] {
+        if {![string match *=* $field]} {
+            set model [string tolower $field]
+            break
+        }
+    }
+    if {$model eq "" || ![string match [dict get $clause model] $model]} {
+        return 0
+    }
+    if {[dict exists $clause where]} {
+        dict for {terminal wanted} [dict get $clause where] {
+            if {[lindex $fields [expr {1 + [dict get $terminals $terminal]}]] ne $wanted} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# ------------------------------------------------------------------------------
+# Split the net
+# ------------------------------------------------------------------------------
+# The matched terminals must all sit on one physical net, which the rules
+# ensure by naming a port that is passed down unchanged. The driver side is
+# tied to loop_drv once, in the first subcircuit with a match.
+set moved 0
+set out {}
+set tied 0
+foreach line [read_lines $env(SIGNOFF_NETLIST)] {
+    set fields [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $fields 0]]
+    if {$first eq ".ends" && $tied == 1} {
+        lappend out "vloop_tie loop_drv $net 0"
+        set tied 2
+    }
+    if {[string match x* $first] && [llength $fields] >= 6} {
+        foreach clause [dict get $rule match] {
+            if {![matches $fields $clause]} {
+                continue
+            }
+            set hit 0
+            foreach terminal [dict get $clause terminal] {
+                set index [expr {1 + [dict get $terminals $terminal]}]
+                if {[lindex $fields $index] eq $net} {
+                    lset fields $index loop_ld
+                    set hit 1
+                }
+            }
+            if {!$hit} {
+                continue
+            }
+            set line [join $fields " "]
+            incr moved
+            if {!$tied} {
+                set tied 1
+            }
+            break
+        }
+    }
+    lappend out $line
+}
+if {$moved == 0} {
+    fail "no device of the $loop loop was found on net $net"
+}
+
+set channel [open [file join $dir probed.spice] w]
+puts $channel "* generated by benches/loop.tcl: $net split at $moved device terminals"
+puts $channel ".global loop_drv loop_ld"
+puts $channel [join $out \n]
+close $channel
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+set body [read_lines [file join $root benches loop.sp]]
+set deck [list [lindex $body 0] \
+    ".include $env(SIGNOFF_HEADER)" \
+    ".include [file join $dir probed.spice]"]
+foreach line [lrange $body 1 end] {
+    regsub {^\.include\s+cells/} $line ".include $root/cells/" line
+    lappend deck $line
+}
+set channel [open [file join $dir loop.sp] w]
+puts $channel [join $deck \n]
+close $channel
+
+# ngspice reads its start-up settings from the run folder
+set channel [open [file join $dir .spiceinit] w]
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+close $channel
+
+# ------------------------------------------------------------------------------
+# Run and measure
+# ------------------------------------------------------------------------------
+set files {loop_0ma.txt loop_0p1ma.txt loop_1ma.txt loop_10ma.txt}
+foreach file $files {
+    file delete -force [file join $dir $file]
+}
+cd $dir
+if {[catch {exec ngspice -b loop.sp > loop.log 2>@1} message]} {
+    fail "ngspice failed: [string range $message 0 200]"
+}
+set channel [open loop.log]
+set log [read $channel]
+close $channel
+if {[regexp -line {^Error.*$} $log error]} {
+    fail "ngspice reported: $error"
+}
+cd $root
+exec tclsh [file join $root meas loop.tcl] {*}$files >@stdout 2>@stderr
