@@ -27,10 +27,14 @@ cells/umafvf_cap.spice: cells/umafvf_cap.tcl
 # ------------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
 # ------------------------------------------------------------------------------
+# Every bench runs and prints its figures; the target then fails if any bench
+# missed a row or could not run, and names those benches.
 typical: netlists
-	@for bench in $(TYPICAL); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@missed=""; \
+	for bench in $(TYPICAL); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "typical: a row missed or a bench failed in:$$missed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Tests of the measurements

@@ -35,7 +35,8 @@ every error that the FVF loop leaves by N+1.
 ## 1 Status
 
 This is a first cut. Every block is transistors, the whole regulator
-regulates at every corner, and every row of the specification has a bench.
+regulates at every corner, and every row of the specification has a bench
+except the model's, which waits for the Verilog-A model.
 Several dynamic rows are still missed and are listed in `signoff/pending`
 with their figures and reasons. Nothing is drawn yet, so every figure is from
 the schematic, with estimated wire capacitance.
@@ -79,7 +80,7 @@ Two commands set up and exercise the project on a fresh machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make typical` | Runs the whole regulator at the typical corner (function, DC error, load step, supply rejection, quiescent current, start-up and bias start) and prints each figure |
+| `make typical` | Runs the whole regulator at the typical corner (function, DC error, load step, supply rejection, quiescent current, start-up and bias start), prints each figure, and ends by naming the benches with a missed row, so it fails while rows are pending |
 | `make test` | Runs the tcltest suite of the measurement scripts (`tclsh tests/all.tcl`) |
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
