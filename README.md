@@ -74,7 +74,23 @@ dash marks a corner that the row does not cover.
 | Highest output while disabled, no load (`disabled_output`) | at most 100 mV | 14.78 | 18.33 | 57.16 | met |
 | Highest output with the reference held at 0 V and EN high (`reference_low_output`) | at most 100 mV | 1316 | 785.7 | 1233 | missed, pending |
 
-## 2 Using it
+## 2 Blocks
+
+The regulator's blocks and their ports are given below. umafvf_output and
+umafvf_buffer sit inside umafvf_core, the block that will be drawn.
+umafvf_buffer has vout as well as the planned ports, for its droop detector.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| umafvf | vin vout vref en vss | Top level: the four leaf blocks and estimated wiring |
+| umafvf_bias | vin vss en enb bias_control bias_core | Beta multiplier with res_high_po, start-up, enable inverter; sinks about 4 uA from each consumer's reference diode |
+| umafvf_control | vin vss vref vout vctrl en enb bias_control | Two-stage Miller amplifier with the 50 : 49+1 split NMOS pair, LVT load, 14.5 pF returned to a cascode source, LVT level shifter M6, disable clamps |
+| umafvf_core | vin vout vctrl vss en enb bias_core | Output stage, buffer and the local mirror |
+| umafvf_output | vin vout vctrl vfb vgp vss en enb bias | 5 mm pass device (L = 0.18 um), MC (four LVT units), IB_LDO (60 uA), gate pull-up and output pull-down |
+| umafvf_buffer | vin vss vout vfb vgp en enb bias | Cascode fold into z with a lag network, M8 follower folded into M10, M10b booster, droop detector, Miller network, M9 (1:20), disable clamps |
+| umafvf_cap | vout vss | 100 pF of cap_mim_m3_1 in 55 units |
+
+## 3 Using it
 
 Two commands set up and exercise the project on a fresh machine of this kind:
 
@@ -88,7 +104,7 @@ the whole sign-off, and `make crossings` runs the shortest benches at the
 crossed corners. CI (`.ci/run`) rebuilds the generated netlists, runs the
 tests and then `signoff run` on each configuration in `signoff/`.
 
-## 3 Tools
+## 4 Tools
 
 | Tool | Use |
 |---|---|
@@ -97,7 +113,7 @@ tests and then `signoff run` on each configuration in `signoff/`.
 | tclsh 8.6, tcltest | Measurements in `meas/` and their tests, from Debian's `tcl` package |
 | SKY130 (sky130A) under `$PDK_ROOT` | Device models: 1.8 V MOS, cap_mim_m3_1 and res_high_po |
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -108,7 +124,7 @@ tests and then `signoff run` on each configuration in `signoff/`.
 | `tests/` | tcltest suite; `tests/cases/` holds synthetic waveforms written by `tests/cases/generate.tcl` |
 | `doc/` | Review table, pass gate range, crossings and one note per design failure (`doc/failures/`) |
 
-## 5 Benches
+## 6 Benches
 
 Each bench feeds VIN through 0.1 ohm, VREF through 10 kohm and EN through
 1 kohm with real edges, and loads the output with the 100 pF array and a
