@@ -8,6 +8,10 @@ case, its severity, what was done, and the check that covers it. "Row" names
 a row of ``signoff/umafvf.toml`` (locked rows from the specification's limits,
 project rows added here); "tcltest" names a test in ``tests/``. Findings whose
 covering row is not yet met are on the pending list (``signoff/pending``).
+Row figures are from ``signoff run signoff/umafvf.toml`` on 2026-12-24 (the
+sign-off step of ``.ci/run``); control block figures are from ``signoff sim
+signoff/umafvf.toml control_block --corner C`` at tt, ss_cold and ff_hot on
+the same day.
 
 1 First review
 --------------
@@ -82,8 +86,10 @@ The first review's findings, with the fix that went into the design.
    * - 9
      - Start-up allowances fill the 20 us window.
      - Medium
-     - Bias within 1 us of the ramp's end; amplifier slew 1.6 V/us at
-       ss_cold in the control block bench.
+     - Bias within 1 us of the ramp's end. The amplifier slews at
+       0.85 V/us at ss_cold (0.95 at tt), below the planned 1 V/us,
+       since its compensation capacitor was doubled for the outer loop's
+       margin at no load; start-up still settles in 16.4 us.
      - Rows startup (16.4 us at ss_cold) and bias_startup (met).
    * - 10
      - A railed loop can print a phase margin.
@@ -123,7 +129,7 @@ The second review's cases, each run on the design as it stands.
      - The Miller amplifier passes 1 MHz supply ripple to vbuf.
      - High
      - The Miller capacitor returns through the reference-side cascode
-       source; vin to vbuf is -35 to -40 dB at 1 MHz in the control block
+       source; vin to vbuf is -33 to -39 dB at 1 MHz in the control block
        bench.
      - Row psrr_1mhz (pending; the remaining path is the core's).
    * - 3

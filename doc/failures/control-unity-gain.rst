@@ -20,3 +20,8 @@ and 59.9 degrees with the loop broken at vbuf. The capacitor went to
 (1.61 V/us at ss_cold). In ``signoff sim signoff/umafvf.toml
 control_block`` ugf_mhz is 1.39, 1.39 and 1.35 and pm_deg is 68.3, 69.7
 and 67.0 at tt, ss_cold and ff_hot.
+
+The capacitor was later doubled to 14.5 pF for the outer loop's margin at no
+load in the whole regulator (see ``core-outer-loop-no-load.rst``). The same
+bench now gives ugf_mhz of 0.69, 0.69 and 0.68 and pm_deg of 83.6, 83.9 and
+83.0 at tt, ss_cold and ff_hot, with a slew of 0.85 V/us at ss_cold.
