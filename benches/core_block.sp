@@ -1,71 +1,113 @@
-umafvf pass gate range, output stage and buffer alone
+umafvf FVF core alone, gain, speed and gate drive
 * ==============================================================================
-* core_block.sp                 pass gate voltage needed against reached
+* core_block.sp                 gain, rise time, slew and pass gate conductance
 * ==============================================================================
-* The output stage alone gives the gate voltage that each load needs with vout
-* held at 1.2 V. The buffer alone gives the lowest and highest gate voltage it
-* drives, with MC's share of the fold current forced to zero and to all of
-* IB_LDO. Both run from the corner's supply through the pin resistance.
 
-.include cells/umafvf_output.spice
-.include cells/umafvf_buffer.spice
-.param gate=1.0 fold=0
+.param iload=0.1m probe_v=0 probe_i=0 vstep=0
 
 * ------------------------------------------------------------------------------
-* Output stage
+* Supplies and bias
 * ------------------------------------------------------------------------------
 vsupply  supply 0        {vdd}
 rsupply  supply vin      0.1
-vout     vout   0        1.2
-vgate    gate   0        {gate}
-vctrl    vctrl  0        0.6
-vfb      fb     0        0.2
-vnbias   nbias  0        0.6
-xout     vin vout vctrl fb gate 0 vin 0 nbias umafvf_output
+ibias    bias   0        4u
+ven      en     0        {vdd}
+venb     enb    0        0
 
 * ------------------------------------------------------------------------------
-* Buffer
+* Core, load and output drive
 * ------------------------------------------------------------------------------
-* The reference diode and its 4 uA sink stand in for the core's bias. The fold
-* input takes IB_LDO's 60 uA less MC's share, set by the parameter fold.
-vsupply2 supply2 0       {vdd}
-rsupply2 supply2 vin2    0.1
-vout2    vout2  0        1.2
-xpref    bias   bias     vin2 vin2 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibias    bias   0        4u
-ildo     vfb2   0        60u
-imc      vin2   vfb2     {fold}
-xbuf     vin2 0 vout2 vfb2 vgp2 vin2 0 bias umafvf_buffer
-cgate    vgp2   0        6p
+* The load and the FVF loop set vout at DC, and a servo on vctrl, standing in
+* for the control block, holds it within 0.1 mV of 1.2 V. Above DC, vout is
+* driven through 1 F, so the FVF loop is open at vout and vgp answers vout
+* alone, and the servo's 1 F hold freezes vctrl.
+xcore    vin vout vctrl 0 en enb bias umafvf_core
+iload    vout 0          {iload}
+vdrive   drive 0         dc 0 ac {probe_v} pwl(0 0 100n 0 101n {vstep})
+cdrive   drive vout      10u
+rhold    vout  hold      1meg
+chold    hold  0         1u
+ectrl    vctrl vbase     hold vset -1000
+vset     vset  0         1.2
+vbase    vbase 0         0.6
+iprobe   0 xcore.vgp     dc 0 ac {probe_i}
 
 .control
 set num_threads=1
-* gate voltage needed for each load, from a sweep of the pass gate; the values
-* are carried as variables because each analysis opens a new plot
-dc vgate 0 1.98 0.001
-let ipass = i(vout)
-meas dc gate_0p1ma when ipass=0.1m fall=1
-meas dc gate_5ma when ipass=5m fall=1
-meas dc gate_10ma when ipass=10m fall=1
-meas dc gate_20ma when ipass=20m fall=1
-set need_10ma = "$&gate_10ma"
-echo "vgp_needed_0p1ma = $&gate_0p1ma"
-echo "vgp_needed_5ma = $&gate_5ma"
-echo "vgp_needed_10ma = $&gate_10ma"
-echo "vgp_needed_20ma = $&gate_20ma"
+save vout xcore.vgp vctrl
 
-* gate range that the buffer reaches
-op
-let reach_low = v(vgp2)
-set low = "$&reach_low"
-echo "vgp_reached_low = $&reach_low"
-alterparam fold=60u
-reset
-op
-let reach_high = v(vgp2)
-echo "vgp_reached_high = $&reach_high"
-let margin = 1000*($need_10ma - $low)
-echo "vgp_margin_10ma_mv = $&margin"
+foreach load 0.1m 10m
+  set tag = "10ma"
+  if $load = 0.1m
+    set tag = "0p1ma"
+  end
+
+  * gain from vout to vgp
+  alterparam iload=$load
+  alterparam probe_v=1
+  alterparam probe_i=0
+  alterparam vstep=0
+  reset
+  op
+  let vctrl_op = v(vctrl)
+  let vgp_op = v(xcore.vgp)
+  let vout_op = v(vout)
+  echo "vctrl_$tag = $&vctrl_op"
+  echo "vgp_$tag = $&vgp_op"
+  echo "vout_$tag = $&vout_op"
+  ac lin 1 1meg 1meg
+  let g1 = mag(v(xcore.vgp)/v(vout))
+  echo "gain_1mhz_$tag = $&g1"
+  ac lin 1 20meg 20meg
+  let g20 = mag(v(xcore.vgp)/v(vout))
+  echo "gain_20mhz_$tag = $&g20"
+
+  * conductance of the pass gate node at 20 MHz, vout held
+  alterparam probe_v=0
+  alterparam probe_i=1
+  reset
+  ac lin 1 20meg 20meg
+  let yvgp = 1/v(xcore.vgp)
+  let gvgp = 1000*real(yvgp)
+  let cvgp = 1e12*imag(yvgp)/(2*pi*20e6)
+  echo "vgp_conductance_ms_$tag = $&gvgp"
+  echo "vgp_capacitance_pf_$tag = $&cvgp"
+
+  * small step of vout: gain reached 10 ns and 100 ns after it, and rise time
+  alterparam probe_i=0
+  alterparam vstep=-10m
+  reset
+  tran 0.1n 300n
+  meas tran base find v(xcore.vgp) at=99n
+  meas tran at10 find v(xcore.vgp) at=111n
+  meas tran at100 find v(xcore.vgp) at=201n
+  let a10 = (at10 - base)/(-0.01)
+  let a100 = (at100 - base)/(-0.01)
+  let lo = base + 0.1*(at100 - base)
+  let hi = base + 0.9*(at100 - base)
+  meas tran t10 when v(xcore.vgp)=lo cross=1 from=100n
+  meas tran t90 when v(xcore.vgp)=hi cross=1 from=100n
+  let rise = 1e9*(t90 - t10)
+  echo "gain_10ns_$tag = $&a10"
+  echo "gain_100ns_$tag = $&a100"
+  echo "rise_ns_$tag = $&rise"
+
+  * large steps: pass gate slew both ways
+  alterparam vstep=-150m
+  reset
+  tran 0.1n 300n
+  let dv = deriv(v(xcore.vgp))
+  meas tran fall_slew min dv from=100n to=300n
+  let fall = -1e-6*fall_slew
+  echo "slew_down_v_per_us_$tag = $&fall"
+  alterparam vstep=150m
+  reset
+  tran 0.1n 300n
+  let dv = deriv(v(xcore.vgp))
+  meas tran rise_slew max dv from=100n to=300n
+  let up = 1e-6*rise_slew
+  echo "slew_up_v_per_us_$tag = $&up"
+end
 .endc
 
 .end
