@@ -30,10 +30,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-save vout vsense#branch
+save vout vsense#branch xreg.vctrl
 tran 1n 45u 20u
 let iload = i(vsense)
 wrdata load_step.txt vout iload
+
+* largest move of vctrl from its rest level during the steps: the FVF loop,
+* not the outer loop, should carry the load step
+meas tran vctrl_rest avg v(xreg.vctrl) from=22u to=25u
+meas tran vctrl_top max v(xreg.vctrl) from=25u to=45u
+meas tran vctrl_bottom min v(xreg.vctrl) from=25u to=45u
+let vctrl_up = vctrl_top - vctrl_rest
+let vctrl_down = vctrl_rest - vctrl_bottom
+let vctrl_excursion_mv = 500*(vctrl_up + vctrl_down + abs(vctrl_up - vctrl_down))
+echo "vctrl_excursion_mv = $&vctrl_excursion_mv"
 .endc
 
 .end

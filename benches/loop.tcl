@@ -29,6 +29,16 @@ proc fail {message} {
 #   buffer  the gate of the shunt device M10, in the buffer's own FVF loop
 #   outer   the amplifier output vbuf, at the level shifter M6 and the
 #           one-weighted input device
+# Small-step record of each loop, as {print step, stop time, measure}: the
+# fast loops settle within 0.3 us of the step at 0.2 us and are read at the
+# break, where the node settles at a new level. The outer loop settles within
+# 10 us, and is read on vout, which it brings back to its level.
+set windows {
+    fvf    {0.2n 0.5u  {}}
+    buffer {0.2n 0.5u  {}}
+    outer  {5n   10.2u -rebound}
+}
+
 set rules {
     fvf    {net z     match {{model *pfet_01v8_lvt terminal g where {s vgp}}}}
     buffer {net shunt match {{model *nfet_01v8* terminal g where {d vgp}}}}
@@ -156,9 +166,13 @@ set body [read_lines [file join $root benches loop.sp]]
 set deck [list [lindex $body 0] \
     ".include $env(SIGNOFF_HEADER)" \
     ".include [file join $dir probed.spice]"]
+lassign [dict get $windows $loop] step_print step_stop step_measure
 foreach line [lrange $body 1 end] {
     regsub {^\.include\s+cells/} $line ".include $root/cells/" line
     lappend deck $line
+    if {[string tolower [string trim $line]] eq ".control"} {
+        lappend deck "set step_print = $step_print" "set step_stop = $step_stop"
+    }
 }
 set channel [open [file join $dir loop.sp] w]
 puts $channel [join $deck \n]
@@ -173,7 +187,8 @@ close $channel
 # Run and measure
 # ------------------------------------------------------------------------------
 set files {loop_0ma.txt loop_0p1ma.txt loop_1ma.txt loop_10ma.txt}
-foreach file $files {
+set steps {step_0ma.txt step_0p1ma.txt step_1ma.txt step_10ma.txt}
+foreach file [concat $files $steps] {
     file delete -force [file join $dir $file]
 }
 cd $dir
@@ -187,4 +202,15 @@ if {[regexp -line {^Error.*$} $log error]} {
     fail "ngspice reported: $error"
 }
 cd $root
-exec tclsh [file join $root meas loop.tcl] {*}$files >@stdout 2>@stderr
+set status 0
+if {[catch {exec tclsh [file join $root meas loop.tcl] -each {*}$files >@stdout 2>@stderr}]} {
+    set status 1
+}
+set timed {}
+foreach file $steps {
+    lappend timed $file:0.2
+}
+if {[catch {exec tclsh [file join $root meas step_ringing.tcl] {*}$step_measure {*}$timed >@stdout 2>@stderr}]} {
+    set status 1
+}
+exit $status

@@ -7,9 +7,10 @@ source [file join $here post.tcl]
 source [file join $here loopgain.tcl]
 
 post::run loop {
-    set usage "usage: tclsh meas/loop.tcl ?-target V? ?-window V? FILE ..."
+    set usage "usage: tclsh meas/loop.tcl ?-target V? ?-window V? ?-each? FILE ..."
     set target 1.2
     set window 0.1
+    set each 0
     set files {}
 
     # arguments
@@ -23,6 +24,9 @@ post::run loop {
                 }
                 set arguments [lassign $arguments value]
                 set [string range $argument 1 end] [post::number $value $argument]
+            }
+            -each {
+                set each 1
             }
             -* {
                 error "unknown option $argument, $usage"
@@ -40,6 +44,20 @@ post::run loop {
     }
 
     set worst [loopgain::worst $files $target $window]
-    list pm_deg  [dict get $worst pm_deg] \
-         ugf_mhz [expr {[dict get $worst ugf_hz] / 1e6}]
+    set figures [list pm_deg  [dict get $worst pm_deg] \
+                      ugf_mhz [expr {[dict get $worst ugf_hz] / 1e6}]]
+
+    # With -each, every load point's margin as well, named after its file
+    # (loop_0p1ma.txt gives pm_deg_0p1ma).
+    if {$each} {
+        foreach path $files {
+            set tag [file rootname [file tail $path]]
+            regsub {^loop_} $tag {} tag
+            if {![regexp {^\w+$} $tag] || [dict exists $figures pm_deg_$tag]} {
+                error "the file name [file tail $path] gives no figure name of its own"
+            }
+            dict set figures pm_deg_$tag [dict get [loopgain::measure $path $target $window] pm_deg]
+        }
+    }
+    set figures
 }

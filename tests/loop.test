@@ -189,6 +189,20 @@ test loop-3.10 {absolute paths are accepted} -body {
     figures_ok [run_post loop.tcl [case loop_two_pole.txt]] [margin_figures loop_two_pole]
 } -result ok
 
+test loop-3.11 {-each adds every load point's margin, named after its file} -body {
+    figures_ok [run_post loop.tcl -each loop_two_pole.txt loop_three_pole.txt] \
+        [list {*}[margin_figures loop_three_pole] \
+              pm_deg_two_pole   [answer loop_two_pole pm_deg]   $tolerance(pm_deg) \
+              pm_deg_three_pole [answer loop_three_pole pm_deg] $tolerance(pm_deg)]
+} -result ok
+
+test loop-3.12 {-each with the worse point first} -body {
+    figures_ok [run_post loop.tcl -each loop_multi_last.txt loop_two_pole.txt] \
+        [list {*}[margin_figures loop_multi_last] \
+              pm_deg_multi_last [answer loop_multi_last pm_deg] $tolerance(pm_deg) \
+              pm_deg_two_pole   [answer loop_two_pole pm_deg]   $tolerance(pm_deg)]
+} -result ok
+
 # ------------------------------------------------------------------------------
 # Post script, failing cases
 # ------------------------------------------------------------------------------
@@ -254,6 +268,10 @@ test loop-4.14 {a sweep without a probe vector} -body {
 
 test loop-4.15 {an equals sign in an argument never reaches the message} -body {
     failure_ok [run_post loop.tcl pm_deg=45.txt] {*pm_deg:45.txt: no such file}
+} -result ok
+
+test loop-4.16 {-each refuses the same file twice} -body {
+    failure_ok [run_post loop.tcl -each loop_two_pole.txt loop_two_pole.txt] {*no figure name of its own*}
 } -result ok
 
 remove_scratch

@@ -595,6 +595,97 @@ set ibias [lrepeat [llength $times] 0.0]
 write_wrdata bias_dead.txt {time ibias} [list $times $ibias]
 
 # ------------------------------------------------------------------------------
+# Small-step ringing
+# ------------------------------------------------------------------------------
+# A node steps at 0.2 us as a second-order system of natural frequency fn and
+# damping zeta; its first overshoot is exp(-pi zeta / sqrt(1 - zeta^2)) of
+# the change. The record runs 2 us past the step, long enough for the ringing
+# to die out before the last tenth over which the end level is read.
+
+proc second_order {t start from change fn zeta} {
+    global pi
+    if {$t <= $start} {
+        return $from
+    }
+    set wn [expr {2.0 * $pi * $fn}]
+    set x [expr {$t - $start}]
+    if {$zeta >= 1.0} {
+        return [expr {$from + $change * (1.0 - (1.0 + $wn * $x) * exp(-$wn * $x))}]
+    }
+    set wd [expr {$wn * sqrt(1.0 - $zeta * $zeta)}]
+    set decay [expr {exp(-$zeta * $wn * $x)}]
+    set shape [expr {cos($wd * $x) + $zeta / sqrt(1.0 - $zeta * $zeta) * sin($wd * $x)}]
+    return [expr {$from + $change * (1.0 - $decay * $shape)}]
+}
+
+proc write_ringing {name from change fn zeta} {
+    set times [uniform_grid 2.2e-6 1e-9]
+    set vnode {}
+    foreach t $times {
+        lappend vnode [second_order $t 0.2e-6 $from $change $fn $zeta]
+    }
+    write_wrdata $name {time vnode} [list $times $vnode]
+}
+
+proc ringing_answer {zeta} {
+    global pi
+    if {$zeta >= 1.0} {
+        return 0.0
+    }
+    return [expr {100.0 * exp(-$pi * $zeta / sqrt(1.0 - $zeta * $zeta))}]
+}
+
+# rising by 50 mV, zeta 0.4, and falling by 30 mV, zeta 0.25
+write_ringing step_rise.txt 0.9 0.05 20e6 0.4
+answer step_rise overshoot_pct [ringing_answer 0.4]
+write_ringing step_fall.txt 1.1 -0.03 8e6 0.25
+answer step_fall overshoot_pct [ringing_answer 0.25]
+
+# critically damped: no overshoot
+write_ringing step_damped.txt 0.5 0.02 20e6 1.0
+answer step_damped overshoot_pct 0.0
+
+# a node that rings but comes back to where it started
+set times [uniform_grid 2.2e-6 1e-9]
+set vnode {}
+foreach t $times {
+    set rise [second_order $t 0.2e-6 0.0 0.05 20e6 0.3]
+    set back [second_order $t 0.4e-6 0.0 0.05 20e6 0.3]
+    lappend vnode [expr {0.7 + $rise - $back}]
+}
+write_wrdata step_returning.txt {time vnode} [list $times $vnode]
+
+# A regulated node knocked off its level and brought back, in the shape of a
+# second-order impulse response: its rebound past the level is the same
+# fraction exp(-pi zeta / sqrt(1 - zeta^2)) of its first peak.
+proc write_rebound {name level peak fn zeta} {
+    global pi
+    set wn [expr {2.0 * $pi * $fn}]
+    set sigma [expr {$zeta * $wn}]
+    set wd [expr {$wn * sqrt(1.0 - $zeta * $zeta)}]
+    set first [expr {atan($wd / $sigma) / $wd}]
+    set scale [expr {$peak / (exp(-$sigma * $first) * sin($wd * $first))}]
+    set times [uniform_grid 2.2e-6 1e-9]
+    set vout {}
+    foreach t $times {
+        set x [expr {$t - 0.2e-6}]
+        lappend vout [expr {$x <= 0 ? $level
+                            : $level + $scale * exp(-$sigma * $x) * sin($wd * $x)}]
+    }
+    write_wrdata $name {time vout} [list $times $vout]
+}
+
+# a 40 mV droop at zeta 0.3, and a 25 mV rise at zeta 0.5
+write_rebound step_droop.txt 1.2 -0.04 10e6 0.3
+answer step_droop overshoot_pct [ringing_answer 0.3]
+write_rebound step_lift.txt 1.2 0.025 15e6 0.5
+answer step_lift overshoot_pct [ringing_answer 0.5]
+
+# a node that never moves
+set times [uniform_grid 2.2e-6 1e-9]
+write_wrdata step_quiet.txt {time vout} [list $times [lrepeat [llength $times] 1.2]]
+
+# ------------------------------------------------------------------------------
 # Broken files
 # ------------------------------------------------------------------------------
 
@@ -621,6 +712,11 @@ write_lines load_step_short_row.txt $lines
 set lines [read_lines startup_ramp.txt]
 lset lines 300 [string map {e-0 E-O} [lindex $lines 300]]
 write_lines startup_garbled.txt $lines
+
+# a truncated number in a ringing file
+set lines [read_lines step_rise.txt]
+lset lines 1500 [regsub {\s*\S+\s*$} [lindex $lines 1500] " 9.1e"]
+write_lines step_garbled.txt $lines
 
 # reader cases
 write_lines empty.txt {}

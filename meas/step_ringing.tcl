@@ -1,0 +1,48 @@
+# ==============================================================================
+# step_ringing.tcl              overshoot after small load steps, per load
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here post.tcl]
+source [file join $here ringing.tcl]
+
+post::run step_ringing {
+    set usage "usage: tclsh meas/step_ringing.tcl ?-rebound? FILE:STEP_US ..."
+    set measure overshoot
+    set arguments $argv
+    if {[lindex $arguments 0] eq "-rebound"} {
+        set measure rebound
+        set arguments [lrange $arguments 1 end]
+    }
+    if {![llength $arguments]} {
+        error $usage
+    }
+
+    # One figure a file, named after it (step_0p1ma.txt gives
+    # overshoot_pct_0p1ma), and the worst of them. By default the file's vnode
+    # is a node that settles at a new level; with -rebound its vout is a
+    # regulated node that comes back.
+    set figures {}
+    set worst {}
+    foreach argument $arguments {
+        if {[string match -* $argument]} {
+            error "unknown option $argument, $usage"
+        }
+        lassign [post::timed $argument] path step_us
+        set tag [file rootname [file tail $path]]
+        regsub {^step_} $tag {} tag
+        if {![regexp {^\w+$} $tag]} {
+            error "the file name [file tail $path] gives no figure name"
+        }
+        if {[dict exists $figures overshoot_pct_$tag]} {
+            error "two files give the figure overshoot_pct_$tag"
+        }
+        set value [ringing::$measure $path [expr {$step_us * 1e-6}]]
+        dict set figures overshoot_pct_$tag $value
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    dict set figures overshoot_pct $worst
+    set figures
+}

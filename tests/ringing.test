@@ -1,0 +1,133 @@
+# ==============================================================================
+# ringing.test                  tests of the small-step overshoot figures
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $meas ringing.tcl]
+
+set tolerance(pct) 0.05
+
+# ------------------------------------------------------------------------------
+# Overshoot
+# ------------------------------------------------------------------------------
+
+test ringing-1.1 {rising node, zeta 0.4} -body {
+    ringing::overshoot [case step_rise.txt] 0.2e-6
+} -match within -result [list [answer step_rise overshoot_pct] $tolerance(pct)]
+
+test ringing-1.2 {falling node, zeta 0.25} -body {
+    ringing::overshoot [case step_fall.txt] 0.2e-6
+} -match within -result [list [answer step_fall overshoot_pct] $tolerance(pct)]
+
+test ringing-1.3 {critically damped node: no overshoot} -body {
+    ringing::overshoot [case step_damped.txt] 0.2e-6
+} -match within -result [list 0.0 $tolerance(pct)]
+
+test ringing-1.4 {a step time past the record fails} -body {
+    ringing::overshoot [case step_rise.txt] 3e-6
+} -returnCodes error -match glob -result {*outside the record*}
+
+test ringing-1.5 {a node that returns to its start is undecided} -body {
+    ringing::overshoot [case step_returning.txt] 0.2e-6
+} -returnCodes error -match glob -result {*undecided*}
+
+test ringing-1.6 {a frequency file is refused} -body {
+    ringing::overshoot [case loop_two_pole.txt] 0.2e-6
+} -returnCodes error -match glob -result {*the scale is frequency, expected time}
+
+test ringing-1.7 {a file without the node is refused} -body {
+    ringing::overshoot [case startup_ramp.txt] 1e-6
+} -returnCodes error -match glob -result {*no vector vnode*}
+
+# ------------------------------------------------------------------------------
+# Post script
+# ------------------------------------------------------------------------------
+
+test ringing-2.1 {one file: its figure and the worst} -body {
+    figures_ok [run_post step_ringing.tcl step_rise.txt:0.2] \
+        [list overshoot_pct_rise [answer step_rise overshoot_pct] $tolerance(pct) \
+              overshoot_pct      [answer step_rise overshoot_pct] $tolerance(pct)]
+} -result ok
+
+test ringing-2.2 {the worst of two, larger one last} -body {
+    figures_ok [run_post step_ringing.tcl step_rise.txt:0.2 step_fall.txt:0.2] \
+        [list overshoot_pct_rise [answer step_rise overshoot_pct] $tolerance(pct) \
+              overshoot_pct_fall [answer step_fall overshoot_pct] $tolerance(pct) \
+              overshoot_pct      [answer step_fall overshoot_pct] $tolerance(pct)]
+} -result ok
+
+test ringing-2.3 {the worst of two, larger one first} -body {
+    figures_ok [run_post step_ringing.tcl step_fall.txt:0.2 step_damped.txt:0.2] \
+        [list overshoot_pct_fall   [answer step_fall overshoot_pct] $tolerance(pct) \
+              overshoot_pct_damped 0.0 $tolerance(pct) \
+              overshoot_pct        [answer step_fall overshoot_pct] $tolerance(pct)]
+} -result ok
+
+test ringing-2.4 {a missing file fails} -body {
+    failure_ok [run_post step_ringing.tcl step_rise.txt:0.2 missing.txt:0.2] \
+        {*missing.txt: no such file}
+} -result ok
+
+test ringing-2.5 {a garbled file fails} -body {
+    failure_ok [run_post step_ringing.tcl step_garbled.txt:0.2] {*not a number*}
+} -result ok
+
+test ringing-2.6 {an undecided file fails the whole run} -body {
+    failure_ok [run_post step_ringing.tcl step_rise.txt:0.2 step_returning.txt:0.2] \
+        {*step_returning.txt*undecided*}
+} -result ok
+
+test ringing-2.7 {no step time} -body {
+    failure_ok [run_post step_ringing.tcl step_rise.txt] {*expected FILE:TIME_US*}
+} -result ok
+
+test ringing-2.8 {no file} -body {
+    failure_ok [run_post step_ringing.tcl] {*usage*}
+} -result ok
+
+test ringing-2.9 {the same figure twice} -body {
+    failure_ok [run_post step_ringing.tcl step_rise.txt:0.2 step_rise.txt:0.2] \
+        {*two files*overshoot_pct_rise*}
+} -result ok
+
+# ------------------------------------------------------------------------------
+# Rebound of a regulated node
+# ------------------------------------------------------------------------------
+
+test ringing-3.1 {droop first, zeta 0.3} -body {
+    ringing::rebound [case step_droop.txt] 0.2e-6
+} -match within -result [list [answer step_droop overshoot_pct] $tolerance(pct)]
+
+test ringing-3.2 {rise first, zeta 0.5} -body {
+    ringing::rebound [case step_lift.txt] 0.2e-6
+} -match within -result [list [answer step_lift overshoot_pct] $tolerance(pct)]
+
+test ringing-3.3 {a node that never moves fails} -body {
+    ringing::rebound [case step_quiet.txt] 0.2e-6
+} -returnCodes error -match glob -result {*does not move*}
+
+test ringing-3.4 {a file without vout is refused} -body {
+    ringing::rebound [case step_rise.txt] 0.2e-6
+} -returnCodes error -match glob -result {*no vector vout*}
+
+test ringing-3.5 {post script with -rebound, the worst of two, larger one first} -body {
+    figures_ok [run_post step_ringing.tcl -rebound step_droop.txt:0.2 step_lift.txt:0.2] \
+        [list overshoot_pct_droop [answer step_droop overshoot_pct] $tolerance(pct) \
+              overshoot_pct_lift  [answer step_lift overshoot_pct]  $tolerance(pct) \
+              overshoot_pct       [answer step_droop overshoot_pct] $tolerance(pct)]
+} -result ok
+
+test ringing-3.6 {post script with -rebound, larger one last} -body {
+    figures_ok [run_post step_ringing.tcl -rebound step_lift.txt:0.2 step_droop.txt:0.2] \
+        [list overshoot_pct_lift  [answer step_lift overshoot_pct]  $tolerance(pct) \
+              overshoot_pct_droop [answer step_droop overshoot_pct] $tolerance(pct) \
+              overshoot_pct       [answer step_droop overshoot_pct] $tolerance(pct)]
+} -result ok
+
+test ringing-3.7 {-rebound with a quiet file fails} -body {
+    failure_ok [run_post step_ringing.tcl -rebound step_droop.txt:0.2 step_quiet.txt:0.2] \
+        {*step_quiet.txt*does not move*}
+} -result ok
+
+remove_scratch
+cleanupTests
