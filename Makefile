@@ -12,7 +12,7 @@ TYPICAL := function dc load_step psrr quiescent startup bias_start
 CROSSING_CORNERS := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := function dc bias_block control_block core_block gate_range
 
-.PHONY: all typical test signoff netlists crossings $(BENCHES) $(BLOCKS)
+.PHONY: all typical test signoff netlists crossings layout $(BENCHES) $(BLOCKS)
 
 all: netlists test
 
@@ -23,6 +23,16 @@ netlists: cells/umafvf_cap.spice
 
 cells/umafvf_cap.spice: cells/umafvf_cap.tcl
 	tclsh $<
+
+# ------------------------------------------------------------------------------
+# Layout of the pass-device array: make layout [K=10|20|40]
+# ------------------------------------------------------------------------------
+# Always rebuilt, because K is not a file that make can date.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	cd build/layout && K=$(K) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/umafvf_pass.tcl
 
 # ------------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner
