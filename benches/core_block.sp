@@ -18,18 +18,20 @@ venb     enb    0        0
 * Core, load and output drive
 * ------------------------------------------------------------------------------
 * The load and the FVF loop set vout at DC, and a servo on vctrl, standing in
-* for the control block, holds it within 0.1 mV of 1.2 V. Above DC, vout is
-* driven through 1 F, so the FVF loop is open at vout and vgp answers vout
-* alone, and the servo's 1 F hold freezes vctrl.
+* for the control block, holds it within 1 mV of 1.2 V. Above DC, vout is
+* driven through 10 uF, so the FVF loop is open at vout and vgp answers vout
+* alone, and the servo's 1 s hold freezes vctrl.
 xcore    vin vout vctrl 0 en enb bias umafvf_core
 iload    vout 0          {iload}
 vdrive   drive 0         dc 0 ac {probe_v} pwl(0 0 100n 0 101n {vstep})
 cdrive   drive vout      10u
 rhold    vout  hold      1meg
 chold    hold  0         1u
-ectrl    vctrl vbase     hold vset -1000
-vset     vset  0         1.2
-vbase    vbase 0         0.6
+* The servo is clipped to the supply range and started at vout = 1.2 V,
+* because unclipped it also balances with vctrl far below ground and the
+* pass device fully on.
+bctrl    vctrl 0         v = max(0, min({vdd}, 0.6 - 1000*(v(hold) - 1.2)))
+.nodeset v(vout)=1.2 v(hold)=1.2
 iprobe   0 xcore.vgp     dc 0 ac {probe_i}
 
 .control

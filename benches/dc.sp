@@ -52,8 +52,9 @@ let error_low_mv = vecmin(error)
 let error_mv = vecmax(abs(error))
 let error_20ma_mv = 1000*abs(v5 - vref_v)
 
-* FVF error before division by N+1: the change of vbuf - vout over load
-let fvf_error_mv = 1000*((e4 - v4) - (e0 - v0))
+* FVF error before division by N+1: the magnitude of the change of vbuf - vout
+* over load
+let fvf_error_mv = 1000*abs((e4 - v4) - (e0 - v0))
 
 echo "error_mv = $&error_mv"
 echo "error_high_mv = $&error_high_mv"

@@ -22,7 +22,9 @@ proc fail {message} {
 # side: a model pattern, the terminals (d g s b) and the nets that the other
 # terminals must sit on, or an instance-name pattern. Matching by connection
 # keeps the rule valid on a flat extracted netlist, where names are lost.
-#   fvf     the buffer input (M8's gate on z), on the path to the pass gate.
+#   fvf     the buffer input (M8's gate and bulk, both on z), on the path to
+#           the pass gate, with the top plates of the class-AB kick
+#           capacitors on z, which carry the loop past M8.
 #           Split at the pass gates themselves, the DC return through the
 #           0.1 ohm pin and the vin-referenced z node has the wrong sign, so
 #           the double-injection gain is negative at DC and unreadable.
@@ -40,7 +42,8 @@ set windows {
 }
 
 set rules {
-    fvf    {net z     match {{model *pfet_01v8_lvt terminal g where {s vgp}}}}
+    fvf    {net z     match {{model *pfet_01v8_lvt terminal {g b} where {s vgp}}
+                             {model *cap_mim* terminal d}}}
     buffer {net shunt match {{model *nfet_01v8* terminal g where {d vgp}}}}
     outer  {net vbuf  match {{name xm6* terminal {s b}} {name xmin_buf* terminal g}}}
 }
@@ -88,8 +91,8 @@ proc matches {fields clause} {
         return [string match [dict get $clause name] $name]
     }
     set model ""
-    foreach field [lrange $fields 5 end] {
-        if {![string match *=* $field]} {
+    foreach field [lrange $fields 3 end] {
+        if {[string match -nocase sky130_fd_pr__* $field]} {
             set model [string tolower $field]
             break
         }

@@ -7,108 +7,86 @@
 * ------------------------------------------------------------------------------
 * Bias mirrors
 * ------------------------------------------------------------------------------
-* bias is the gate of the core's reference diode, 4 uA in W/L 4/2
-xpcas   z      bias  vin  vin  sky130_fd_pr__pfet_01v8     w=20  l=2    nf=5  ad=5.8   as=5.8   pd=25.8  ps=25.8
-xpvgp   vgp    bias  vin  vin  sky130_fd_pr__pfet_01v8     w=20  l=2    nf=5  ad=5.8   as=5.8   pd=25.8  ps=25.8
-xpsh    shunt  bias  vin  vin  sky130_fd_pr__pfet_01v8     w=4   l=2          ad=1.16  as=1.16  pd=8.58  ps=8.58
+* bias is the gate of the core's reference diode, 4 uA in W/L 16/2. nbias
+* carries 1 uA, vbc 1.5 uA.
+xpsrc   z      bias  vin  vin  sky130_fd_pr__pfet_01v8     w=96  l=2    nf=12 ad=13.9  as=15.1  pd=110   ps=120
+xpvgp   vgp    bias  vin  vin  sky130_fd_pr__pfet_01v8     w=168 l=2    nf=21 ad=24.4  as=25.5  pd=192   ps=202
+xpsh    shunt  bias  vin  vin  sky130_fd_pr__pfet_01v8     w=64  l=2    nf=8  ad=9.28  as=10.4  pd=74.3  ps=83.5
 xpn     nbias  bias  vin  vin  sky130_fd_pr__pfet_01v8     w=4   l=2          ad=1.16  as=1.16  pd=8.58  ps=8.58
-xpc     vbc    bias  vin  vin  sky130_fd_pr__pfet_01v8     w=4   l=2          ad=1.16  as=1.16  pd=8.58  ps=8.58
+xpc     vbc    bias  vin  vin  sky130_fd_pr__pfet_01v8     w=6   l=2    nf=2  ad=0.87  as=1.74  pd=8.6   ps=17.2
 xnref   nbias  nbias vss  vss  sky130_fd_pr__nfet_01v8     w=4   l=1          ad=1.16  as=1.16  pd=8.58  ps=8.58
-xnfold  fold   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=16  l=1    nf=4  ad=4.64  as=4.64  pd=20.6  ps=20.6
+xnfold  fold   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=192 l=1    nf=24 ad=27.8  as=29    pd=220   ps=230
 
 * Cascode gate: the narrow diode sits about 0.2 V above the cascodes' VGS, so
 * vfb and the fold node rest near 0.2 V.
-xnbc    vbc    vbc   vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=4          ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnbc    vbc    vbc   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=4          ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * ------------------------------------------------------------------------------
 * Fold into z
 * ------------------------------------------------------------------------------
-* MC's current leaves vfb through xncas, so z falls as vout falls. z is high
-* impedance at DC, which lets it reach 0.08 V at ss -40 C and 1.9 V at ff
-* 125 C. Above 1 MHz the lag network makes it 3 kohm, which sets the FVF gain.
-xncas   z      vbc   vfb  vss  sky130_fd_pr__nfet_01v8     w=10  l=0.5  nf=2  ad=1.45  as=2.9   pd=11.6  ps=23.2
-xrlag   z      zlag  vss       sky130_fd_pr__res_high_po_0p35 l=3
-xclag01 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag02 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag03 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag04 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag05 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag06 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag07 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag08 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag09 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag10 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag11 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag12 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag13 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag14 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag15 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag16 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag17 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag18 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag19 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag20 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag21 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag22 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag23 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag24 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag25 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag26 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag27 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xclag28 zlag   vin             sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+* MC's current leaves vfb through xncas, so z falls as vout falls. The cascode
+* is wide so that it still passes the fold current with z at 0.15 V, its level
+* at ss -40 C and 10 mA.
+xncas   z      vbc   vfb  vss  sky130_fd_pr__nfet_01v8     w=40  l=0.5  nf=8  ad=5.8   as=6.96  pd=46.6  ps=53.9
+
+* z load: 15 kohm to an integrating node, and a high-frequency conductance
+* that follows the pass current
+xzl     vin vss z vfb vgp umafvf_zload
+
+* wire and M8's n-well on z
+cw_z    z      vss  30f
 
 * ------------------------------------------------------------------------------
 * Pass gate follower
 * ------------------------------------------------------------------------------
-* M8 is wide and carries 12 uA (fold sink less shunt source), so its VSG stays
-* at 0.47 V at ss -40 C and z can sit 80 mV above ground at 10 mA. The fold
-* sink must stay above M8's 4 uA of leakage at 125 C, or M10 never turns off.
-xm8     fold   z     vgp  vgp  sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29    as=29    pd=223   ps=223
+* M8's n-well is on z, not on vgp. The forward bias lowers its VSG by 90 mV at
+* ss -40 C, so z stays 0.15 V above ground at 10 mA there. The junction is
+* forward biased by at most 0.4 V, cold, where it conducts no current.
+xm8     fold   z     vgp  z    sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29    as=29    pd=223   ps=223
 xnf     shunt  vbc   fold vss  sky130_fd_pr__nfet_01v8     w=4   l=0.5        ad=1.16  as=1.16  pd=8.58  ps=8.58
-
-* M10 sinks M9's current, up to 520 uA at 10 mA; its gate node can rise to
-* 0.8 V at ss -40 C because the fold lifts it clear of vgp.
 xm10    vgp    shunt vss  vss  sky130_fd_pr__nfet_01v8     w=160 l=0.15 nf=32 ad=23.2  as=23.2  pd=330   ps=330
 
-* Droop booster: the fold node rests at 0.2 V with this device off, and rises
-* when M8 surges, so it pulls vgp down only on a fast droop.
-xm10b   vgp    fold  vss  vss  sky130_fd_pr__nfet_01v8     w=80  l=0.15 nf=16 ad=11.6  as=11.6  pd=165   ps=165
-
-* Miller network of the buffer's own loop: 5 pF (three MIM units) with 3 kohm
-xrm     vgp    miller vss      sky130_fd_pr__res_high_po_0p35 l=3
-xcm1    miller shunt           sky130_fd_pr__cap_mim_m3_1  w=28.7 l=28.7
-xcm2    miller shunt           sky130_fd_pr__cap_mim_m3_1  w=28.7 l=28.7
-xcm3    miller shunt           sky130_fd_pr__cap_mim_m3_1  w=28.7 l=28.7
-xcsh    shunt  vss             sky130_fd_pr__cap_mim_m3_1  w=7    l=7
-
-* M9: 1:20 copy of the 5 mm pass device, so vgp's conductance grows with load
-xm9     vgp    vgp   vin  vin  sky130_fd_pr__pfet_01v8     w=250 l=0.18 nf=50 ad=36.3  as=36.3  pd=273   ps=273
-
 * ------------------------------------------------------------------------------
-* Droop detector
+* Class-AB drive of the shunt node
 * ------------------------------------------------------------------------------
-* xndd is a common-gate device on vout whose gate sits one replica VGS above
-* vout through a 200 ns filter, so it carries about 0.25 uA at rest. A fast
-* droop of vout raises its VGS, and the surge is mirrored ten times into M10's
-* gate, which pulls vgp down whether it sits above or below vout. The Miller
-* capacitor couples this push onto vgp in the helpful direction.
-xpdr    drraw   bias   vin  vin  sky130_fd_pr__pfet_01v8     w=1    l=8           ad=0.29  as=0.29  pd=2.58  ps=2.58
-xndr    drraw   drraw  vout vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15        ad=0.12  as=0.12  pd=1.42  ps=1.42
-xrdr    drraw   drgate vss       sky130_fd_pr__res_high_po_0p35 l=200
-xcdr    drgate  vss              sky130_fd_pr__cap_mim_m3_1  w=22   l=22
-xndd    drsense drgate vout vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15        ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpdd    drsense drsense vin vin  sky130_fd_pr__pfet_01v8     w=1    l=0.5         ad=0.29  as=0.29  pd=2.58  ps=2.58
-xpdm    shunt   drsense vin vin  sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=4   ad=1.45  as=2.9   pd=11.6  ps=23.2
+* Each kick gate is coupled to z by a MIM capacitor and held at the gate
+* voltage of its own bias diode through 150 kohm, so the kick devices rest
+* at 1 to 2 uA at every corner and load, whatever z's level. A fall of z
+* turns xkp hard on and charges M10's gate; a rise turns xkn on, which
+* discharges it, and xkv, which pulls vout down. The coupling acts above
+* about 1 MHz (150 kohm with 0.8 to 1.25 pF), so a kick lasts about 100 ns.
+* The fvf loop bench cuts the two coupling capacitors from z together with
+* M8's gate, since they carry the loop past M8.
+* droop kick, 2 uA at rest
+xkpb    kpb    nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
+xkpd    kpb    kpb   vin  vin  sky130_fd_pr__pfet_01v8     w=5   l=0.25       ad=1.45  as=1.45  pd=10.6  ps=10.6
+xkpr    kpb    kpg   vss       sky130_fd_pr__res_high_po_0p35 l=140
+xkpc    z      kpg             sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xkp     shunt  kpg   vin  vin  sky130_fd_pr__pfet_01v8     w=20  l=0.25 nf=4  ad=2.9   as=3.77  pd=23.2  ps=30.2
+
+* release kicks, 1 and 1.5 uA at rest
+xknb    knb    bias  vin  vin  sky130_fd_pr__pfet_01v8     w=2   l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58
+xknd    knb    knb   vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=0.25 nf=2  ad=1.16  as=2.32  pd=10.3  ps=20.6
+xknr    knb    kng   vss       sky130_fd_pr__res_high_po_0p35 l=140
+xknc    z      kng             sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+xkn     shunt  kng   vss  vss  sky130_fd_pr__nfet_01v8     w=16  l=0.25 nf=4  ad=2.32  as=2.9   pd=18.5  ps=23.2
+xkv     vout   kng   vss  vss  sky130_fd_pr__nfet_01v8     w=16  l=0.25 nf=4  ad=2.32  as=2.9   pd=18.5  ps=23.2
+
+* Shunt node compensation: 2.9 pF behind 2.7 kohm. Below 20 MHz the capacitor
+* sets the buffer loop's crossing at light load; above it the resistor leaves
+* the loop gain flat, near one at 10 mA.
+xrsh    shunt  shcomp vss      sky130_fd_pr__res_high_po_0p35 l=2.6
+xcsh1   shcomp vss             sky130_fd_pr__cap_mim_m3_1  w=27  l=27
+xcsh2   shcomp vss             sky130_fd_pr__cap_mim_m3_1  w=27  l=27
+
+* M9: 1:10 copy of the 5 mm pass device, 1 mA at 10 mA
+xm9     vgp    vgp   vin  vin  sky130_fd_pr__pfet_01v8     w=500 l=0.18 nf=100 ad=72.5 as=72.5  pd=546   ps=546
 
 * ------------------------------------------------------------------------------
 * Disable
 * ------------------------------------------------------------------------------
-* With the bias off, z and the fold node float and M8 can lift the booster
-* gate, which then holds vgp low against the gate pull-up in the output stage.
-* z is tied to vin and both shunt gates to vss.
 xoffz   z      en    vin  vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
 xofff   fold   enb   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15       ad=0.58  as=0.58  pd=4.58  ps=4.58
 xoffs   shunt  enb   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15       ad=0.58  as=0.58  pd=4.58  ps=4.58
-xoffd   drsense en   vin  vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 .ends umafvf_buffer
