@@ -3,13 +3,13 @@ umafvf pass gate range, output stage and buffer alone
 * gate_range.sp                 pass gate voltage needed against reached
 * ==============================================================================
 * The output stage alone gives the gate voltage that each load needs with vout
-* held at 1.2 V. The buffer alone gives the lowest and highest gate voltage it
-* drives, with MC's share of the fold current forced to zero and to all of
-* IB_LDO. Both run from the corner's supply through the pin resistance.
+* held at 1.2 V. The whole core, with vout held at 1.2 V, gives the lowest and
+* highest gate voltage that the buffer drives, with vctrl at the input (MC off,
+* all of IB_LDO folded out of z) and at ground (MC carrying all of it). Both
+* run from the corner's supply through the pin resistance.
 
 .include cells/umafvf_output.spice
-.include cells/umafvf_buffer.spice
-.param gate=1.0 fold=0
+.param gate=1.0 ctrl=0
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -24,19 +24,15 @@ vnbias   nbias  0        0.6
 xout     vin vout vctrl fb gate 0 vin 0 nbias umafvf_output
 
 * ------------------------------------------------------------------------------
-* Buffer
+* Core
 * ------------------------------------------------------------------------------
-* The reference diode and its 4 uA sink stand in for the core's bias. The fold
-* input takes IB_LDO's 60 uA less MC's share, set by the parameter fold.
+* The 4 uA sink stands in for the bias block.
 vsupply2 supply2 0       {vdd}
 rsupply2 supply2 vin2    0.1
 vout2    vout2  0        1.2
-xpref    bias   bias     vin2 vin2 sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vctrl2   vctrl2 0        {ctrl*vdd}
 ibias    bias   0        4u
-ildo     vfb2   0        60u
-imc      vin2   vfb2     {fold}
-xbuf     vin2 0 vout2 vfb2 vgp2 vin2 0 bias umafvf_buffer
-cgate    vgp2   0        6p
+xcore    vin2 vout2 vctrl2 0 vin2 0 bias umafvf_core
 
 .control
 set num_threads=1
@@ -55,14 +51,16 @@ echo "vgp_needed_10ma = $&gate_10ma"
 echo "vgp_needed_20ma = $&gate_20ma"
 
 * gate range that the buffer reaches
-op
-let reach_low = v(vgp2)
-set low = "$&reach_low"
-echo "vgp_reached_low = $&reach_low"
-alterparam fold=60u
+alterparam ctrl=1
 reset
 op
-let reach_high = v(vgp2)
+let reach_low = v(xcore.vgp)
+set low = "$&reach_low"
+echo "vgp_reached_low = $&reach_low"
+alterparam ctrl=0
+reset
+op
+let reach_high = v(xcore.vgp)
 echo "vgp_reached_high = $&reach_high"
 let margin = 1000*($need_10ma - $low)
 echo "vgp_margin_10ma_mv = $&margin"
