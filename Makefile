@@ -6,7 +6,7 @@ CONFIG  := signoff/umafvf.toml
 CORNER  ?= tt
 BENCHES := function dc load_step psrr loop_fvf loop_buffer loop_outer \
            startup bias_start quiescent
-BLOCKS  := bias_block control_block core_block gate_range
+BLOCKS  := bias_block control_block core_block gate_range pass_device
 TYPICAL := function dc load_step psrr quiescent startup bias_start
 
 CROSSING_CORNERS := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ff_hot_high_rc
