@@ -28,7 +28,7 @@ iload    vout 0 pwl(0 0 30u 0 30.1u 0.1m 38u 0.1m 38.1u 1m 46u 1m 46.1u 5m
 .control
 set num_threads=1
 option method=gear
-save vout refsrc xreg.xcontrol.vbuf
+save vout refsrc xreg.xcontrol.vbuf vsupply#branch
 tran 10n 70u
 meas tran vref_v avg v(refsrc) from=20u to=30u
 meas tran v0   avg v(vout) from=28u to=30u
@@ -39,6 +39,7 @@ meas tran v4   avg v(vout) from=60u to=62u
 meas tran v5   avg v(vout) from=68u to=70u
 meas tran e0   avg v(xreg.xcontrol.vbuf) from=28u to=30u
 meas tran e4   avg v(xreg.xcontrol.vbuf) from=60u to=62u
+meas tran i4   avg i(vsupply) from=60u to=62u
 
 * signed errors in mV over 0 to 10 mA, and the 20 mA point
 let error = 1000*(vector(5) - vref_v)
@@ -60,7 +61,11 @@ echo "error_mv = $&error_mv"
 echo "error_high_mv = $&error_high_mv"
 echo "error_low_mv = $&error_low_mv"
 echo "error_20ma_mv = $&error_20ma_mv"
+* supply current at 10 mA, copies of the pass current included
+let supply_10ma_ma = -1000*i4
+
 echo "fvf_error_mv = $&fvf_error_mv"
+echo "supply_10ma_ma = $&supply_10ma_ma"
 .endc
 
 .end
