@@ -47,8 +47,8 @@ post::run loop {
     set figures [list pm_deg  [dict get $worst pm_deg] \
                       ugf_mhz [expr {[dict get $worst ugf_hz] / 1e6}]]
 
-    # With -each, every load point's margin as well, named after its file
-    # (loop_0p1ma.txt gives pm_deg_0p1ma).
+    # With -each, every load point's margin and crossover as well, named
+    # after its file (loop_0p1ma.txt gives pm_deg_0p1ma and ugf_mhz_0p1ma).
     if {$each} {
         foreach path $files {
             set tag [file rootname [file tail $path]]
@@ -56,7 +56,9 @@ post::run loop {
             if {![regexp {^\w+$} $tag] || [dict exists $figures pm_deg_$tag]} {
                 error "the file name [file tail $path] gives no figure name of its own"
             }
-            dict set figures pm_deg_$tag [dict get [loopgain::measure $path $target $window] pm_deg]
+            set point [loopgain::measure $path $target $window]
+            dict set figures pm_deg_$tag  [dict get $point pm_deg]
+            dict set figures ugf_mhz_$tag [expr {[dict get $point ugf_hz] / 1e6}]
         }
     }
     set figures

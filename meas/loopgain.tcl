@@ -8,7 +8,8 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval loopgain {
-    variable pi [expr {acos(-1.0)}]
+    variable pi         [expr {acos(-1.0)}]
+    variable rise_limit 150.0
 }
 
 # ------------------------------------------------------------------------------
@@ -138,6 +139,16 @@ proc loopgain::crossings {frequency gain {label "loop gain"}} {
                 [format %.4g [expr {10 ** [lindex $level end]}]] at $high Hz"
     }
 
+    # loops left closed
+    set peak [unstable_peak $frequency $level $phase]
+    if {[llength $peak]} {
+        lassign $peak f rise
+        error "$label: |T| peaks near [format %.3g [expr {$f / 1e6}]] MHz while\
+                its phase rises [format %.0f $rise] deg over the octave around\
+                it, the mark of right-half-plane poles, so the phase margin is\
+                undecided"
+    }
+
     # both directions
     set found {}
     set last [expr {[llength $frequency] - 1}]
@@ -180,6 +191,61 @@ proc loopgain::crossings {frequency gain {label "loop gain"}} {
                            [expr {180.0 - abs([interpolate $xs $ps $x])}]]
     }
     return $found
+}
+
+# ------------------------------------------------------------------------------
+# Right-half-plane poles
+# ------------------------------------------------------------------------------
+# A complex pole pair in the right half-plane lifts |T| to a peak while the
+# phase climbs by 180 deg, where a left-half-plane pair makes it fall. A peak
+# that stands above both ends of its octave, with the phase rising by more
+# than rise_limit across that octave (a lone pair of Q above 5), is taken as
+# that mark. A notch with a rising phase is a left-half-plane zero pair and
+# passes.
+
+# first such peak as {frequency_hz rise_deg}, or nothing
+proc loopgain::unstable_peak {frequency level phase} {
+    variable rise_limit
+
+    set last [expr {[llength $frequency] - 1}]
+    set band [expr {sqrt(2.0)}]
+    for {set k 1} {$k < $last} {incr k} {
+        set here [lindex $level $k]
+        if {$here <= [lindex $level $k-1] || $here < [lindex $level $k+1]} {
+            continue
+        }
+        set f [lindex $frequency $k]
+        set below [expr {$f / $band}]
+        set above [expr {$f * $band}]
+        if {$here <= [along $frequency $level $below]
+                || $here <= [along $frequency $level $above]} {
+            continue
+        }
+        set rise [expr {[along $frequency $phase $above]
+                        - [along $frequency $phase $below]}]
+        if {$rise > $rise_limit} {
+            return [list $f $rise]
+        }
+    }
+    return {}
+}
+
+# linear in log frequency, held at the ends of the sweep
+proc loopgain::along {frequency values f} {
+    if {$f <= [lindex $frequency 0]} {
+        return [lindex $values 0]
+    }
+    set last [expr {[llength $frequency] - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        set right [lindex $frequency $k+1]
+        if {$right >= $f} {
+            set left [lindex $frequency $k]
+            set fraction [expr {log($f / $left) / log($right / $left)}]
+            set from [lindex $values $k]
+            return [expr {$from + $fraction * ([lindex $values $k+1] - $from)}]
+        }
+    }
+    return [lindex $values end]
 }
 
 # Lagrange interpolation

@@ -1,5 +1,5 @@
 # ==============================================================================
-# step_ringing.tcl              overshoot after small load steps, per load
+# step_ringing.tcl              overshoot and peak time of small load steps
 # ==============================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -18,10 +18,11 @@ post::run step_ringing {
         error $usage
     }
 
-    # One figure a file, named after it (step_0p1ma.txt gives
-    # overshoot_pct_0p1ma), and the worst of them. By default the file's vnode
-    # is a node that settles at a new level; with -rebound its vout is a
-    # regulated node that comes back.
+    # Figures of each file are named after it (step_0p1ma.txt gives
+    # overshoot_pct_0p1ma and peak_ns_0p1ma), and the worst overshoot is
+    # added. By default the file's vnode is a node that settles at a new
+    # level. With -rebound its vout is a regulated node that comes back, and
+    # the time of the rebound's top (rebound_ns_0p1ma) is added.
     set figures {}
     set worst {}
     foreach argument $arguments {
@@ -37,8 +38,13 @@ post::run step_ringing {
         if {[dict exists $figures overshoot_pct_$tag]} {
             error "two files give the figure overshoot_pct_$tag"
         }
-        set value [ringing::$measure $path [expr {$step_us * 1e-6}]]
+        set step_s [expr {$step_us * 1e-6}]
+        set value [ringing::$measure $path $step_s]
         dict set figures overshoot_pct_$tag $value
+        dict set figures peak_ns_$tag [expr {[ringing::${measure}_peak $path $step_s] * 1e9}]
+        if {$measure eq "rebound"} {
+            dict set figures rebound_ns_$tag [expr {[ringing::rebound_top $path $step_s] * 1e9}]
+        }
         if {$worst eq "" || $value > $worst} {
             set worst $value
         }

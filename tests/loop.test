@@ -139,6 +139,53 @@ test loop-2.6 {phase is unwrapped continuously past -180 degrees} -body {
 } -result {-10 -100 -170 -190 -260 -350 -370}
 
 # ------------------------------------------------------------------------------
+# Right-half-plane poles
+# ------------------------------------------------------------------------------
+
+proc shape_of {name} {
+    set data [wrdata::read [case $name]]
+    set frequency [wrdata::scale $data]
+    set gain [loopgain::from_file $data]
+    set level {}
+    foreach point $gain {
+        lappend level [expr {log10(hypot([lindex $point 0], [lindex $point 1]))}]
+    }
+    list $frequency $level [loopgain::phase $gain]
+}
+
+test loop-5.1 {a right-half-plane pole pair leaves the margin undecided} -body {
+    crossings_of loop_rhp_poles.txt
+} -returnCodes error -match glob -result {*peaks near 2 MHz*right-half-plane*undecided}
+
+# The peak is the sample nearest the closed-form one, so within half a step
+# of 'ac dec 20'.
+test loop-5.2 {the guard finds the peak and its phase rise} -body {
+    lassign [loopgain::unstable_peak {*}[shape_of loop_rhp_poles.txt]] f rise
+    set offset [expr {abs(log10($f / 1e6 / [answer loop_rhp_poles peak_mhz]))}]
+    list [expr {$offset <= 0.5 / 20.0}] [expr {abs($rise - [answer loop_rhp_poles rise_deg]) < 3.0}]
+} -result {1 1}
+
+test loop-5.3 {a left-half-plane zero pair's notch keeps its margin} -body {
+    set crossings [crossings_of loop_lhp_zeros.txt]
+    lassign [lindex $crossings 0] f margin
+    list [llength $crossings] [format %.2f $margin] [format %.1f [expr {$f / 1e6}]]
+} -result [list [answer loop_lhp_zeros crossings] [format %.2f [answer loop_lhp_zeros pm_deg]] \
+              [format %.1f [answer loop_lhp_zeros ugf_mhz]]]
+
+# The notch is the case the guard must let through: its phase rises by more
+# than the limit over the octave, but |T| falls into it.
+test loop-5.4 {the phase across the notch rises past the limit} -body {
+    lassign [shape_of loop_lhp_zeros.txt] frequency level phase
+    set rise [expr {[loopgain::along $frequency $phase [expr {1e5 * sqrt(2.0)}]]
+                    - [loopgain::along $frequency $phase [expr {1e5 / sqrt(2.0)}]]}]
+    list [expr {$rise > $loopgain::rise_limit}] [loopgain::unstable_peak $frequency $level $phase]
+} -result {1 {}}
+
+test loop-5.5 {a resonant pole pair in the left half-plane passes the guard} -body {
+    loopgain::unstable_peak {*}[shape_of loop_multi_last.txt]
+} -result {}
+
+# ------------------------------------------------------------------------------
 # Post script, good cases
 # ------------------------------------------------------------------------------
 
@@ -189,18 +236,29 @@ test loop-3.10 {absolute paths are accepted} -body {
     figures_ok [run_post loop.tcl [case loop_two_pole.txt]] [margin_figures loop_two_pole]
 } -result ok
 
-test loop-3.11 {-each adds every load point's margin, named after its file} -body {
+proc point_figures {case tag} {
+    global tolerance
+    set ugf [answer $case ugf_mhz]
+    list pm_deg_$tag  [answer $case pm_deg] $tolerance(pm_deg) \
+         ugf_mhz_$tag $ugf [expr {$ugf * $tolerance(ugf)}]
+}
+
+test loop-3.11 {-each adds every load point's margin and crossover, named after its file} -body {
     figures_ok [run_post loop.tcl -each loop_two_pole.txt loop_three_pole.txt] \
         [list {*}[margin_figures loop_three_pole] \
-              pm_deg_two_pole   [answer loop_two_pole pm_deg]   $tolerance(pm_deg) \
-              pm_deg_three_pole [answer loop_three_pole pm_deg] $tolerance(pm_deg)]
+              {*}[point_figures loop_two_pole two_pole] \
+              {*}[point_figures loop_three_pole three_pole]]
 } -result ok
 
 test loop-3.12 {-each with the worse point first} -body {
     figures_ok [run_post loop.tcl -each loop_multi_last.txt loop_two_pole.txt] \
         [list {*}[margin_figures loop_multi_last] \
-              pm_deg_multi_last [answer loop_multi_last pm_deg] $tolerance(pm_deg) \
-              pm_deg_two_pole   [answer loop_two_pole pm_deg]   $tolerance(pm_deg)]
+              {*}[point_figures loop_multi_last multi_last] \
+              {*}[point_figures loop_two_pole two_pole]]
+} -result ok
+
+test loop-3.13 {a notch with a rising phase keeps its margin} -body {
+    figures_ok [run_post loop.tcl loop_lhp_zeros.txt] [margin_figures loop_lhp_zeros]
 } -result ok
 
 # ------------------------------------------------------------------------------
@@ -272,6 +330,16 @@ test loop-4.15 {an equals sign in an argument never reaches the message} -body {
 
 test loop-4.16 {-each refuses the same file twice} -body {
     failure_ok [run_post loop.tcl -each loop_two_pole.txt loop_two_pole.txt] {*no figure name of its own*}
+} -result ok
+
+test loop-4.17 {a right-half-plane pole pair fails with no margin} -body {
+    failure_ok [run_post loop.tcl loop_rhp_poles.txt] \
+        {*loop_rhp_poles.txt: |T| peaks near 2 MHz*right-half-plane*undecided}
+} -result ok
+
+test loop-4.18 {one undecided load point fails -each, with no figure printed} -body {
+    failure_ok [run_post loop.tcl -each loop_two_pole.txt loop_rhp_poles.txt loop_lhp_zeros.txt] \
+        {*loop_rhp_poles.txt*undecided}
 } -result ok
 
 remove_scratch

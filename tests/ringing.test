@@ -6,6 +6,11 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $meas ringing.tcl]
 
 set tolerance(pct) 0.05
+set tolerance(ns)  0.05
+
+proc peak_ns {procedure case} {
+    expr {[ringing::$procedure [case $case.txt] 0.2e-6] * 1e9}
+}
 
 # ------------------------------------------------------------------------------
 # Overshoot
@@ -43,24 +48,33 @@ test ringing-1.7 {a file without the node is refused} -body {
 # Post script
 # ------------------------------------------------------------------------------
 
-test ringing-2.1 {one file: its figure and the worst} -body {
+# figures of one file, {name value tolerance} each
+proc step_figures {case tag {names {overshoot_pct peak_ns}}} {
+    global tolerance
+    set figures {}
+    foreach name $names {
+        set unit [expr {$name eq "overshoot_pct" ? "pct" : "ns"}]
+        lappend figures ${name}_$tag [answer $case $name] $tolerance($unit)
+    }
+    return $figures
+}
+
+test ringing-2.1 {one file: its figures and the worst} -body {
     figures_ok [run_post step_ringing.tcl step_rise.txt:0.2] \
-        [list overshoot_pct_rise [answer step_rise overshoot_pct] $tolerance(pct) \
-              overshoot_pct      [answer step_rise overshoot_pct] $tolerance(pct)]
+        [list {*}[step_figures step_rise rise] \
+              overshoot_pct [answer step_rise overshoot_pct] $tolerance(pct)]
 } -result ok
 
 test ringing-2.2 {the worst of two, larger one last} -body {
     figures_ok [run_post step_ringing.tcl step_rise.txt:0.2 step_fall.txt:0.2] \
-        [list overshoot_pct_rise [answer step_rise overshoot_pct] $tolerance(pct) \
-              overshoot_pct_fall [answer step_fall overshoot_pct] $tolerance(pct) \
-              overshoot_pct      [answer step_fall overshoot_pct] $tolerance(pct)]
+        [list {*}[step_figures step_rise rise] {*}[step_figures step_fall fall] \
+              overshoot_pct [answer step_fall overshoot_pct] $tolerance(pct)]
 } -result ok
 
 test ringing-2.3 {the worst of two, larger one first} -body {
-    figures_ok [run_post step_ringing.tcl step_fall.txt:0.2 step_damped.txt:0.2] \
-        [list overshoot_pct_fall   [answer step_fall overshoot_pct] $tolerance(pct) \
-              overshoot_pct_damped 0.0 $tolerance(pct) \
-              overshoot_pct        [answer step_fall overshoot_pct] $tolerance(pct)]
+    figures_ok [run_post step_ringing.tcl step_fall.txt:0.2 step_rise.txt:0.2] \
+        [list {*}[step_figures step_fall fall] {*}[step_figures step_rise rise] \
+              overshoot_pct [answer step_fall overshoot_pct] $tolerance(pct)]
 } -result ok
 
 test ringing-2.4 {a missing file fails} -body {
@@ -90,6 +104,11 @@ test ringing-2.9 {the same figure twice} -body {
         {*two files*overshoot_pct_rise*}
 } -result ok
 
+test ringing-2.10 {a damped node has no peak to time and fails the run} -body {
+    failure_ok [run_post step_ringing.tcl step_fall.txt:0.2 step_damped.txt:0.2] \
+        {*step_damped.txt*no first peak*}
+} -result ok
+
 # ------------------------------------------------------------------------------
 # Rebound of a regulated node
 # ------------------------------------------------------------------------------
@@ -110,24 +129,83 @@ test ringing-3.4 {a file without vout is refused} -body {
     ringing::rebound [case step_rise.txt] 0.2e-6
 } -returnCodes error -match glob -result {*no vector vout*}
 
+set rebound_names {overshoot_pct peak_ns rebound_ns}
+
 test ringing-3.5 {post script with -rebound, the worst of two, larger one first} -body {
     figures_ok [run_post step_ringing.tcl -rebound step_droop.txt:0.2 step_lift.txt:0.2] \
-        [list overshoot_pct_droop [answer step_droop overshoot_pct] $tolerance(pct) \
-              overshoot_pct_lift  [answer step_lift overshoot_pct]  $tolerance(pct) \
-              overshoot_pct       [answer step_droop overshoot_pct] $tolerance(pct)]
+        [list {*}[step_figures step_droop droop $rebound_names] \
+              {*}[step_figures step_lift lift $rebound_names] \
+              overshoot_pct [answer step_droop overshoot_pct] $tolerance(pct)]
 } -result ok
 
 test ringing-3.6 {post script with -rebound, larger one last} -body {
     figures_ok [run_post step_ringing.tcl -rebound step_lift.txt:0.2 step_droop.txt:0.2] \
-        [list overshoot_pct_lift  [answer step_lift overshoot_pct]  $tolerance(pct) \
-              overshoot_pct_droop [answer step_droop overshoot_pct] $tolerance(pct) \
-              overshoot_pct       [answer step_droop overshoot_pct] $tolerance(pct)]
+        [list {*}[step_figures step_lift lift $rebound_names] \
+              {*}[step_figures step_droop droop $rebound_names] \
+              overshoot_pct [answer step_droop overshoot_pct] $tolerance(pct)]
 } -result ok
 
 test ringing-3.7 {-rebound with a quiet file fails} -body {
     failure_ok [run_post step_ringing.tcl -rebound step_droop.txt:0.2 step_quiet.txt:0.2] \
         {*step_quiet.txt*does not move*}
 } -result ok
+
+test ringing-3.8 {a node brought back with no rebound has no overshoot} -body {
+    ringing::rebound [case step_recovering.txt] 0.2e-6
+} -match within -result [list 0.0 $tolerance(pct)]
+
+test ringing-3.9 {-rebound fails when the rebound has no top to time} -body {
+    failure_ok [run_post step_ringing.tcl -rebound step_droop.txt:0.2 step_recovering.txt:0.2] \
+        {*step_recovering.txt*no top to time}
+} -result ok
+
+# ------------------------------------------------------------------------------
+# Peak time
+# ------------------------------------------------------------------------------
+
+test ringing-4.1 {first peak of a rising node, pi/wd after the step} -body {
+    peak_ns overshoot_peak step_rise
+} -match within -result [list [answer step_rise peak_ns] $tolerance(ns)]
+
+test ringing-4.2 {first peak of a falling node} -body {
+    peak_ns overshoot_peak step_fall
+} -match within -result [list [answer step_fall peak_ns] $tolerance(ns)]
+
+test ringing-4.3 {a critically damped node has no first peak} -body {
+    peak_ns overshoot_peak step_damped
+} -returnCodes error -match glob -result {*never passes its end level*no first peak*}
+
+test ringing-4.4 {a node that returns to its start is undecided} -body {
+    peak_ns overshoot_peak step_returning
+} -returnCodes error -match glob -result {*undecided*}
+
+test ringing-4.5 {first peak of a droop} -body {
+    peak_ns rebound_peak step_droop
+} -match within -result [list [answer step_droop peak_ns] $tolerance(ns)]
+
+test ringing-4.6 {first peak of a lift} -body {
+    peak_ns rebound_peak step_lift
+} -match within -result [list [answer step_lift peak_ns] $tolerance(ns)]
+
+test ringing-4.7 {first peak of a recovery with no rebound} -body {
+    peak_ns rebound_peak step_recovering
+} -match within -result [list [answer step_recovering peak_ns] $tolerance(ns)]
+
+test ringing-4.8 {top of the rebound after a droop, pi/wd after its first peak} -body {
+    peak_ns rebound_top step_droop
+} -match within -result [list [answer step_droop rebound_ns] $tolerance(ns)]
+
+test ringing-4.9 {top of the rebound after a lift} -body {
+    peak_ns rebound_top step_lift
+} -match within -result [list [answer step_lift rebound_ns] $tolerance(ns)]
+
+test ringing-4.10 {a recovery with no rebound has no top} -body {
+    peak_ns rebound_top step_recovering
+} -returnCodes error -match glob -result {*no top to time}
+
+test ringing-4.11 {a node that never moves has no first peak} -body {
+    peak_ns rebound_peak step_quiet
+} -returnCodes error -match glob -result {*does not move*}
 
 remove_scratch
 cleanupTests

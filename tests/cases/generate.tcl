@@ -98,8 +98,9 @@ proc cabs {a} {
 # Loop gain
 # ------------------------------------------------------------------------------
 # A loop gain is a list of factors, each 'gain A', 'pole F', 'zero F',
-# 'poles F Q' (a complex pair) or 'zeros F Q'. Its phase is the sum of the
-# factors' own continuous phases, so it needs no unwrapping.
+# 'poles F Q' (a complex pair) or 'zeros F Q'. A negative Q puts a pair in
+# the right half-plane. Its phase is the sum of the factors' own continuous
+# phases, so it needs no unwrapping.
 
 proc factor_value {factor f} {
     global pi
@@ -247,6 +248,42 @@ proc loop_answer {case factors} {
     answer $case ugf_mhz [expr {[lindex $worst 0] / 1e6}]
 }
 
+# Peak of |T| and the phase change over the octave around it, as the guard
+# against right-half-plane poles must report them.
+proc peak_answer {case factors} {
+    global frequencies
+    set steps 4000
+    set x0 [expr {log10([lindex $frequencies 0])}]
+    set x1 [expr {log10([lindex $frequencies end])}]
+    set best $x0
+    set top -1e300
+    for {set k 0} {$k <= $steps} {incr k} {
+        set x [expr {$x0 + ($x1 - $x0) * $k / $steps}]
+        set level [magnitude_db $factors [expr {10 ** $x}]]
+        if {$level > $top} {
+            set top $level
+            set best $x
+        }
+    }
+    set a [expr {$best - ($x1 - $x0) / $steps}]
+    set b [expr {$best + ($x1 - $x0) / $steps}]
+    for {set i 0} {$i < 80} {incr i} {
+        set left [expr {$a + ($b - $a) / 3.0}]
+        set right [expr {$b - ($b - $a) / 3.0}]
+        if {[magnitude_db $factors [expr {10 ** $left}]]
+                < [magnitude_db $factors [expr {10 ** $right}]]} {
+            set a $left
+        } else {
+            set b $right
+        }
+    }
+    set f [expr {10 ** (($a + $b) / 2.0)}]
+    set above [lindex [loop_gain $factors [expr {$f * sqrt(2.0)}]] 1]
+    set below [lindex [loop_gain $factors [expr {$f / sqrt(2.0)}]] 1]
+    answer $case peak_mhz [expr {$f / 1e6}]
+    answer $case rise_deg [expr {$above - $below}]
+}
+
 # 10 Hz to 10 GHz, 20 points a decade as 'ac dec 20'
 set frequencies {}
 for {set k 0} {$k <= 180} {incr k} {
@@ -276,6 +313,18 @@ loop_answer loop_multi_first $multi_first
 set multi_last {{gain 1e3} {pole 10e3} {poles 30e6 5.0} {zero 50e6}}
 write_loop loop_multi_last.txt $multi_last
 loop_answer loop_multi_last $multi_last
+
+# A pole pair in the right half-plane peaks 20 dB at 2 MHz while the phase
+# climbs 160 deg. Read as a Bode plot, the crossing at 7 MHz gives 21 deg.
+set rhp_poles {{gain 12} {poles 2e6 -10} {pole 20e6}}
+write_loop loop_rhp_poles.txt $rhp_poles
+peak_answer loop_rhp_poles $rhp_poles
+
+# A zero pair in the left half-plane cuts a notch at 100 kHz, across whose
+# octave the phase rises 157 deg, and the margin stands.
+set lhp_zeros {{gain 2000} {pole 1e3} {zeros 1e5 10} {pole 1e6} {pole 2e6} {pole 300e6}}
+write_loop loop_lhp_zeros.txt $lhp_zeros
+loop_answer loop_lhp_zeros $lhp_zeros
 
 # no crossing: below 1 from the start, or still above 1 at 10 GHz
 write_loop loop_low_gain.txt {{gain 0.5} {pole 1e3} {pole 1e6}}
@@ -635,11 +684,18 @@ proc ringing_answer {zeta} {
     return [expr {100.0 * exp(-$pi * $zeta / sqrt(1.0 - $zeta * $zeta))}]
 }
 
+# first peak of the step response, pi / wd after the step
+proc peak_answer_ns {fn zeta} {
+    expr {1e9 / (2.0 * $fn * sqrt(1.0 - $zeta * $zeta))}
+}
+
 # rising by 50 mV, zeta 0.4, and falling by 30 mV, zeta 0.25
 write_ringing step_rise.txt 0.9 0.05 20e6 0.4
 answer step_rise overshoot_pct [ringing_answer 0.4]
+answer step_rise peak_ns [peak_answer_ns 20e6 0.4]
 write_ringing step_fall.txt 1.1 -0.03 8e6 0.25
 answer step_fall overshoot_pct [ringing_answer 0.25]
+answer step_fall peak_ns [peak_answer_ns 8e6 0.25]
 
 # critically damped: no overshoot
 write_ringing step_damped.txt 0.5 0.02 20e6 1.0
@@ -657,13 +713,19 @@ write_wrdata step_returning.txt {time vnode} [list $times $vnode]
 
 # A regulated node knocked off its level and brought back, in the shape of a
 # second-order impulse response: its rebound past the level is the same
-# fraction exp(-pi zeta / sqrt(1 - zeta^2)) of its first peak.
-proc write_rebound {name level peak fn zeta} {
+# fraction exp(-pi zeta / sqrt(1 - zeta^2)) of its first peak, which it
+# reaches pi / wd later.
+proc rebound_shape {fn zeta} {
     global pi
     set wn [expr {2.0 * $pi * $fn}]
     set sigma [expr {$zeta * $wn}]
     set wd [expr {$wn * sqrt(1.0 - $zeta * $zeta)}]
     set first [expr {atan($wd / $sigma) / $wd}]
+    return [list $sigma $wd $first [expr {$first + $pi / $wd}]]
+}
+
+proc write_rebound {name level peak fn zeta} {
+    lassign [rebound_shape $fn $zeta] sigma wd first
     set scale [expr {$peak / (exp(-$sigma * $first) * sin($wd * $first))}]
     set times [uniform_grid 2.2e-6 1e-9]
     set vout {}
@@ -676,13 +738,29 @@ proc write_rebound {name level peak fn zeta} {
 }
 
 # a 40 mV droop at zeta 0.3, and a 25 mV rise at zeta 0.5
-write_rebound step_droop.txt 1.2 -0.04 10e6 0.3
-answer step_droop overshoot_pct [ringing_answer 0.3]
-write_rebound step_lift.txt 1.2 0.025 15e6 0.5
-answer step_lift overshoot_pct [ringing_answer 0.5]
+foreach {case peak fn zeta} {
+    droop -0.04  10e6 0.3
+    lift   0.025 15e6 0.5
+} {
+    write_rebound step_$case.txt 1.2 $peak $fn $zeta
+    lassign [rebound_shape $fn $zeta] sigma wd first second
+    answer step_$case overshoot_pct [ringing_answer $zeta]
+    answer step_$case peak_ns [expr {$first * 1e9}]
+    answer step_$case rebound_ns [expr {$second * 1e9}]
+}
+
+# knocked down 30 mV and brought back with no rebound, x exp(1 - x) with
+# its peak 40 ns after the step
+set times [uniform_grid 2.2e-6 1e-9]
+set vout {}
+foreach t $times {
+    set x [expr {($t - 0.2e-6) / 40e-9}]
+    lappend vout [expr {$x <= 0 ? 1.2 : 1.2 - 0.03 * $x * exp(1.0 - $x)}]
+}
+write_wrdata step_recovering.txt {time vout} [list $times $vout]
+answer step_recovering peak_ns 40
 
 # a node that never moves
-set times [uniform_grid 2.2e-6 1e-9]
 write_wrdata step_quiet.txt {time vout} [list $times [lrepeat [llength $times] 1.2]]
 
 # ------------------------------------------------------------------------------
