@@ -211,6 +211,7 @@ proc ringing::overshoot_peak {path step_s {name vnode}} {
                 [format %.3g [expr {100.0 * $floor}]] % of the change, so it\
                 has no first peak to time"
     }
+    check_tail $path $times $step_s $index
     return [expr {[vertex $times [scaled $values $sign] $index] - $step_s}]
 }
 
@@ -245,7 +246,19 @@ proc ringing::rebound_top {path step_s {name vout}} {
                 [format %.3g [expr {100.0 * $floor}]] % of its first peak past\
                 its level, so the rebound has no top to time"
     }
+    check_tail $path $times $step_s $index
     return [expr {[vertex $times [scaled $values $sign] $index] - $step_s}]
+}
+
+# A top inside the last tenth, where the end level is read, belongs to a
+# node still on its way there.
+proc ringing::check_tail {path times step_s index} {
+    variable tail
+    set end [lindex $times end]
+    if {[lindex $times $index] >= $end - $tail * ($end - $step_s)} {
+        error "$path: the node is still moving in the last tenth of the\
+                record, so its peak time is undecided"
+    }
 }
 
 proc ringing::scaled {values factor} {

@@ -179,6 +179,15 @@ test ringing-4.4 {a node that returns to its start is undecided} -body {
     peak_ns overshoot_peak step_returning
 } -returnCodes error -match glob -result {*undecided*}
 
+test ringing-4.12 {a node still moving at the end of its record has no first peak} -body {
+    peak_ns overshoot_peak step_creeping
+} -returnCodes error -match glob -result {*still moving*undecided}
+
+test ringing-4.13 {a creeping node fails the post script} -body {
+    failure_ok [run_post step_ringing.tcl step_rise.txt:0.2 step_creeping.txt:0.2] \
+        {*step_creeping.txt*still moving*}
+} -result ok
+
 test ringing-4.5 {first peak of a droop} -body {
     peak_ns rebound_peak step_droop
 } -match within -result [list [answer step_droop peak_ns] $tolerance(ns)]

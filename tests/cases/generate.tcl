@@ -701,6 +701,15 @@ answer step_fall peak_ns [peak_answer_ns 8e6 0.25]
 write_ringing step_damped.txt 0.5 0.02 20e6 1.0
 answer step_damped overshoot_pct 0.0
 
+# a node still creeping up at the end of its record, time constant 1 us
+set times [uniform_grid 2.2e-6 1e-9]
+set vnode {}
+foreach t $times {
+    set x [expr {$t - 0.2e-6}]
+    lappend vnode [expr {$x <= 0 ? 0.6 : 0.6 + 0.04 * (1.0 - exp(-$x / 1e-6))}]
+}
+write_wrdata step_creeping.txt {time vnode} [list $times $vnode]
+
 # a node that rings but comes back to where it started
 set times [uniform_grid 2.2e-6 1e-9]
 set vnode {}
