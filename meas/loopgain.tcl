@@ -201,7 +201,9 @@ proc loopgain::crossings {frequency gain {label "loop gain"}} {
 # that stands above both ends of its octave, with the phase rising by more
 # than rise_limit across that octave (a lone pair of Q above 5), is taken as
 # that mark. A notch with a rising phase is a left-half-plane zero pair and
-# passes.
+# passes. Note that at 20 points a decade a pair of Q above about 20 moves
+# the phase by nearly 180 deg between two points, where the unwrapping can
+# no longer tell a rise from a fall.
 
 # first such peak as {frequency_hz rise_deg}, or nothing
 proc loopgain::unstable_peak {frequency level phase} {
