@@ -48,10 +48,10 @@ Margin (deg)  Overshoot (%)
 76 and over   0
 ============  =============
 
-A peak time that cannot be read fails the step figures of the bench. This
-happens when the node never passes its end level by more than 0.1% of the
-change, or when the top of its swing lies in the last tenth of the record,
-where the end level is read.
+A node that never passes its end level by more than 0.1% of the change
+keeps its zero overshoot and gets no peak time, which the bench says in its
+log. A swing whose top lies in the last tenth of the record, where the end
+level is read, is undecided and fails the step figures of the bench.
 
 2 Margins that cannot be read
 -----------------------------

@@ -41,9 +41,26 @@ post::run step_ringing {
         set step_s [expr {$step_us * 1e-6}]
         set value [ringing::$measure $path $step_s]
         dict set figures overshoot_pct_$tag $value
-        dict set figures peak_ns_$tag [expr {[ringing::${measure}_peak $path $step_s] * 1e9}]
+        # A node that never passes its end level has nothing to time: its
+        # zero overshoot stands, and the missing peak time is said on stderr
+        # so that the margin beside it is not lost.
+        if {[catch {ringing::${measure}_peak $path $step_s} peak]} {
+            if {![string match "*no first peak*" $peak]} {
+                error $peak
+            }
+            puts stderr "step_ringing: no peak_ns_$tag, [post::clean $peak]"
+        } else {
+            dict set figures peak_ns_$tag [expr {$peak * 1e9}]
+        }
         if {$measure eq "rebound"} {
-            dict set figures rebound_ns_$tag [expr {[ringing::rebound_top $path $step_s] * 1e9}]
+            if {[catch {ringing::rebound_top $path $step_s} top]} {
+                if {![string match "*no top to time*" $top]} {
+                    error $top
+                }
+                puts stderr "step_ringing: no rebound_ns_$tag, [post::clean $top]"
+            } else {
+                dict set figures rebound_ns_$tag [expr {$top * 1e9}]
+            }
         }
         if {$worst eq "" || $value > $worst} {
             set worst $value

@@ -104,10 +104,13 @@ test ringing-2.9 {the same figure twice} -body {
         {*two files*overshoot_pct_rise*}
 } -result ok
 
-test ringing-2.10 {a damped node has no peak to time and fails the run} -body {
-    failure_ok [run_post step_ringing.tcl step_fall.txt:0.2 step_damped.txt:0.2] \
-        {*step_damped.txt*no first peak*}
-} -result ok
+test ringing-2.10 {a damped node keeps its zero overshoot and says it has no peak time} -body {
+    set run [run_post step_ringing.tcl step_fall.txt:0.2 step_damped.txt:0.2]
+    dict with run {}
+    list $status [expr {abs([dict get $figures overshoot_pct_damped]) < 0.05}] \
+        [dict exists $figures peak_ns_damped] [dict exists $figures peak_ns_fall] \
+        [string match "*no peak_ns_damped*no first peak*" $stderr]
+} -result {0 1 0 1 1}
 
 # ------------------------------------------------------------------------------
 # Rebound of a regulated node
@@ -154,10 +157,13 @@ test ringing-3.8 {a node brought back with no rebound has no overshoot} -body {
     ringing::rebound [case step_recovering.txt] 0.2e-6
 } -match within -result [list 0.0 $tolerance(pct)]
 
-test ringing-3.9 {-rebound fails when the rebound has no top to time} -body {
-    failure_ok [run_post step_ringing.tcl -rebound step_droop.txt:0.2 step_recovering.txt:0.2] \
-        {*step_recovering.txt*no top to time}
-} -result ok
+test ringing-3.9 {-rebound keeps a zero rebound and says it has no top to time} -body {
+    set run [run_post step_ringing.tcl -rebound step_droop.txt:0.2 step_recovering.txt:0.2]
+    dict with run {}
+    list $status [expr {abs([dict get $figures overshoot_pct_recovering]) < 0.05}] \
+        [dict exists $figures rebound_ns_recovering] [dict exists $figures rebound_ns_droop] \
+        [string match "*no rebound_ns_recovering*no top to time*" $stderr]
+} -result {0 1 0 1 1}
 
 # ------------------------------------------------------------------------------
 # Peak time
