@@ -94,22 +94,34 @@ foreach load 0.1m 10m
   echo "gain_100ns_$tag = $&a100"
   echo "rise_ns_$tag = $&rise"
 
-  * large steps: pass gate slew both ways
+  * large steps: pass gate slew both ways, read after the 1 ns edge, during
+  * which vout couples into vgp through the pass device's gate-drain charge
   alterparam vstep=-150m
   reset
   tran 0.1n 300n
   let dv = deriv(v(xcore.vgp))
-  meas tran fall_slew min dv from=100n to=300n
+  meas tran fall_slew min dv from=102n to=300n
   let fall = -1e-6*fall_slew
   echo "slew_down_v_per_us_$tag = $&fall"
+  set down_$tag = "$&fall"
   alterparam vstep=150m
   reset
   tran 0.1n 300n
   let dv = deriv(v(xcore.vgp))
-  meas tran rise_slew max dv from=100n to=300n
+  meas tran rise_slew max dv from=102n to=300n
   let up = 1e-6*rise_slew
   echo "slew_up_v_per_us_$tag = $&up"
+  set up_$tag = "$&up"
 end
+
+* slowest pass gate slew over both loads and directions
+let slews = vector(4)
+let slews[0] = $down_0p1ma
+let slews[1] = $up_0p1ma
+let slews[2] = $down_10ma
+let slews[3] = $up_10ma
+let slew_least = vecmin(slews)
+echo "slew_v_per_us = $&slew_least"
 .endc
 
 .end
