@@ -33,9 +33,6 @@ xncas   z      vbc   vfb  vss  sky130_fd_pr__nfet_01v8     w=40  l=0.5  nf=8  ad
 * that follows the pass current
 xzl     vin vss z vfb vgp umafvf_zload
 
-* wire and M8's n-well on z
-cw_z    z      vss  30f
-
 * ------------------------------------------------------------------------------
 * Pass gate follower
 * ------------------------------------------------------------------------------

@@ -27,11 +27,4 @@ xnref   nbias     nbias     vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=1    n
 xout    vin vout vctrl vfb vgp vss en enb nbias umafvf_output
 xbuf    vin vss vout vfb vgp en enb bias_core   umafvf_buffer
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_vgp  vgp   vss 150f
-cw_vfb  vfb   vss 20f
-cw_nb   nbias vss 10f
-
 .ends umafvf_core

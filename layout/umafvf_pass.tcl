@@ -2,8 +2,8 @@
 # umafvf_pass.tcl               pass device MPASS and its copy M9
 # ==============================================================================
 
-# Copy ratio of MPASS to M9 (make layout K=10 builds another)
-set K 20
+# Copy ratio of MPASS to M9 (make layout K=20 builds another)
+set K 10
 if {[info exists env(K)] && $env(K) ne ""} {
     set K $env(K)
 }
@@ -286,6 +286,10 @@ port_label vgp  m3 [expr {$x_centre - 1}] [expr {$y_high - 0.6}] [expr {$x_centr
 
 puts [format "umafvf_pass: K = %d, %d x %d units, %.2f x %.2f um" $K $rows $columns \
           [expr {$x_right + $margin}] [expr {$y_high + $margin}]]
+# umafvf_core.tcl sources this file and places the array itself
+if {[info exists pass_in_core]} {
+    return
+}
 writeall force
 gds write umafvf_pass.gds
 quit -noprompt
