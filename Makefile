@@ -12,7 +12,7 @@ TYPICAL := function dc load_step psrr quiescent startup bias_start
 CROSSING_CORNERS := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := function dc bias_block control_block core_block gate_range
 
-.PHONY: all typical test signoff netlists crossings layout $(BENCHES) $(BLOCKS)
+.PHONY: all typical test signoff netlists crossings layout extracted $(BENCHES) $(BLOCKS)
 
 all: netlists test
 
@@ -25,14 +25,27 @@ cells/umafvf_cap.spice: cells/umafvf_cap.tcl
 	tclsh $<
 
 # ------------------------------------------------------------------------------
-# Layout of the pass-device array: make layout [K=10|20|40]
+# Layout of the FVF core: make layout [K=10|20|40]
 # ------------------------------------------------------------------------------
-# Always rebuilt, because K is not a file that make can date.
+# Always rebuilt, because K is not a file that make can date. Magic exits with
+# status 0 after a script error, so the log and the GDS are checked as well.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
-	@mkdir -p build/layout
-	cd build/layout && K=$(K) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/umafvf_pass.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	@cd build/layout && K=$(K) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/umafvf_core.tcl > magic.log 2>&1 \
+	    && ! grep -q '^Error' magic.log && test -s umafvf_core.gds \
+	    || { grep -i error magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; }
+	@grep '^umafvf_core:' build/layout/magic.log
+
+# ------------------------------------------------------------------------------
+# Extracted core for the benches, its fingers merged
+# ------------------------------------------------------------------------------
+extracted: layout
+	signoff extract signoff/umafvf_core.toml umafvf_core
+	tclsh layout/merge_fingers.tcl build/extracted/umafvf_core.spice \
+	    build/extracted/umafvf_core.merged.spice
 
 # ------------------------------------------------------------------------------
 # Main job: the whole regulator at the typical corner

@@ -84,6 +84,12 @@ proc read_lines {path} {
 
 set terminals {d 0 g 1 s 2 b 3}
 
+# A flat extracted netlist names a net by its instance path (xbuf_z for z),
+# and Magic lists drain and source in either order.
+proc on_net {name net} {
+    return [regexp "^(x\[a-z0-9\]+_)*[string tolower $net]\$" [string tolower $name]]
+}
+
 proc matches {fields clause} {
     global terminals
     set name [string tolower [lindex $fields 0]]
@@ -102,7 +108,17 @@ proc matches {fields clause} {
     }
     if {[dict exists $clause where]} {
         dict for {terminal wanted} [dict get $clause where] {
-            if {[lindex $fields [expr {1 + [dict get $terminals $terminal]}]] ne $wanted} {
+            set places [dict get $terminals $terminal]
+            if {$terminal in {d s}} {
+                set places {0 2}
+            }
+            set found 0
+            foreach place $places {
+                if {[on_net [lindex $fields [expr {1 + $place}]] $wanted]} {
+                    set found 1
+                }
+            }
+            if {!$found} {
                 return 0
             }
         }
@@ -123,7 +139,7 @@ foreach line [read_lines $env(SIGNOFF_NETLIST)] {
     set fields [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $fields 0]]
     if {$first eq ".ends" && $tied == 1} {
-        lappend out "vloop_tie loop_drv $net 0"
+        lappend out "vloop_tie loop_drv $split 0"
         set tied 2
     }
     if {[string match x* $first] && [llength $fields] >= 6} {
@@ -134,7 +150,8 @@ foreach line [read_lines $env(SIGNOFF_NETLIST)] {
             set hit 0
             foreach terminal [dict get $clause terminal] {
                 set index [expr {1 + [dict get $terminals $terminal]}]
-                if {[lindex $fields $index] eq $net} {
+                if {[on_net [lindex $fields $index] $net]} {
+                    set split [lindex $fields $index]
                     lset fields $index loop_ld
                     set hit 1
                 }

@@ -80,7 +80,10 @@ foreach line $lines {
     }
     lassign [lrange $fields 1 5] drain gate src bulk model
     foreach key {ad as pd ps w l} {
-        set $key [number [dict get $values $key]]
+        if {[catch {number [dict get $values $key]} $key]} {
+            puts stderr "merge_fingers: [lindex $fields 0] in [file tail $source]: [set $key]"
+            exit 1
+        }
     }
     if {[string compare $drain $src] > 0} {
         lassign [list $src $drain $as $ad $ps $pd] drain src ad as pd ps
