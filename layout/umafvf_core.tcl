@@ -6,7 +6,8 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 # Total width and length in um as in cells/, and the finger width that is
-# drawn. Every device of a matched group has the same finger width.
+# drawn. Mirrors keep the schematic's finger widths, since the mirror ratios
+# depend on them; the wide single devices are split into fingers.
 
 proc size {name model w l finger} {
     global sizes drawn
@@ -20,23 +21,23 @@ proc size {name model w l finger} {
 
 #     instance            model           w       l       finger
 size  xpref               pfet_01v8       16      2       4
-size  xpdec               pfet_01v8       8       8       4
+size  xpdec               pfet_01v8       8       8       8
 size  xpn                 pfet_01v8       8       2       4
 size  xnref               nfet_01v8       8       1       4
 size  xout.xmc1           pfet_01v8_lvt   5       0.5     5
 size  xout.xmc2           pfet_01v8_lvt   5       0.5     5
 size  xout.xmc3           pfet_01v8_lvt   5       0.5     5
-size  xout.xmldo          nfet_01v8       224     1       4
+size  xout.xmldo          nfet_01v8       224     1       8
 size  xout.xmsink         nfet_01v8       20      0.5     5
 size  xout.xmgoff         pfet_01v8       20      0.15    5
 size  xout.xmdis          nfet_01v8       10      0.5     5
-size  xbuf.xpsrc          pfet_01v8       96      2       4
-size  xbuf.xpvgp          pfet_01v8       168     2       4
-size  xbuf.xpsh           pfet_01v8       64      2       4
+size  xbuf.xpsrc          pfet_01v8       96      2       8
+size  xbuf.xpvgp          pfet_01v8       168     2       8
+size  xbuf.xpsh           pfet_01v8       64      2       8
 size  xbuf.xpn            pfet_01v8       4       2       4
 size  xbuf.xpc            pfet_01v8       6       2       3
 size  xbuf.xnref          nfet_01v8       4       1       4
-size  xbuf.xnfold         nfet_01v8       192     1       4
+size  xbuf.xnfold         nfet_01v8       192     1       8
 size  xbuf.xnbc           nfet_01v8       0.5     4       0.5
 size  xbuf.xncas          nfet_01v8       40      0.5     5
 size  xbuf.xm8            pfet_01v8_lvt   200     0.35    10
@@ -122,7 +123,7 @@ set trunks {
     vout 1.5  vin 2.0  vss 2.0  vctrl 0.5  en 0.5  enb 0.5  bias_core 0.5
     zref 0.5  zhf 0.5  vgpf 0.5  shcomp 0.5  gpa 0.5  gpb 0.5  spn 0.5
     sd 0.5  ga 0.5  gb 0.5  vbc 0.5  fold 0.5  nbias 0.5  nbias_b 0.5
-    kpb 0.5  knb 0.5  kpg 0.5  kng 0.5  vfb 0.5  shunt 0.5  z 0.5  vgp 2.0
+    kpb 0.5  knb 0.5  kpg 0.5  kng 0.5  vfb 0.5  shunt 0.5  z 0.5  vgp 0.6
 }
 set trunk_gap 0.45
 
@@ -195,6 +196,20 @@ proc run {name a gate b {count ""}} {
         lappend nets $gate [expr {$i % 2 ? $a : $b}]
     }
     return [list $model $w $l $nets]
+}
+
+proc fingers {name} {
+    global sizes
+    return [lindex $sizes($name) 3]
+}
+
+# pairs of fingers in each half of a symmetric row
+proc half_of {name {less 0}} {
+    set count [expr {([fingers $name] - $less) / 2}]
+    if {$count % 2} {
+        error "$name: [fingers $name] fingers cannot be split evenly about the centre"
+    }
+    return [expr {$count / 2}]
 }
 
 # runs joined on shared strips
@@ -405,7 +420,7 @@ proc gate {net x sides pad_top pad_bottom half} {
 proc segment {chain args} {
     global band_y cursor segment_left segment_right
     lassign $chain model w l nets
-    array set option {-bottom 0 -gap 0.6 -centre ""}
+    array set option {-bottom 0 -gap 0.6}
     array set option $args
     set nf [expr {([llength $nets] - 1) / 2}]
     set short [expr {$nf > 1 && $l < 0.26}]
@@ -419,11 +434,7 @@ proc segment {chain args} {
     set shift [expr {$short ? 0 : ($pmos ? -0.18 : -0.155)}]
 
     set width [expr {$nf * $pitch + 0.29}]
-    if {$option(-centre) ne ""} {
-        set left [expr {$option(-centre) - $width / 2}]
-    } else {
-        set left [expr {$cursor + $option(-gap)}]
-    }
+    set left  [expr {$cursor + $option(-gap)}]
     set first [expr {$left + 0.145}]
     set low   [expr {$band_y + $option(-bottom)}]
     set high  [expr {$low + $w}]
@@ -526,7 +537,7 @@ proc resistor {name a b x} {
 set track_pitch 1.0
 
 proc capacitor_row {gap names} {
-    global capacitors track_pitch band_top band_y x_dev lane
+    global capacitors track_pitch band_top band_y x_dev
     set nets {}
     foreach name $names {
         lassign $capacitors($name) w l top bottom
@@ -583,24 +594,12 @@ proc track {net x top} {
     error "no track for $net"
 }
 
-proc fingers {name} {
-    global sizes
-    return [lindex $sizes($name) 3]
-}
-
-proc half_of {name {less 0}} {
-    set count [expr {([fingers $name] - $less) / 2}]
-    if {$count % 2} {
-        error "$name: [fingers $name] fingers cannot be split evenly about the centre"
-    }
-    return [expr {$count / 2}]
-}
-
 # ==============================================================================
 # Floorplan
 # ==============================================================================
 # From the bottom: the pass array, the NMOS bands, the PMOS bands in one vin
-# well, the LVT PMOS in wells of their own, the resistors and the MIM rows.
+# well, the LVT PMOS in wells of their own and the resistors, with the MIM
+# rows over them.
 
 put umafvf_pass $x_dev 0
 set pass_centre [expr {$x_dev + $x_centre}]
@@ -612,8 +611,9 @@ set band_top $pass_height
 # ------------------------------------------------------------------------------
 # Shunt device and kick devices
 # ------------------------------------------------------------------------------
-# M10 stands on the pass array's vgp strap. Its vgp and vss lanes carry up
-# to 1.5 mA.
+# The shunt node and the kick gates are the most sensitive to wiring, so
+# their devices stand nearest the field; M10's vgp lane, which carries up
+# to 1.5 mA, runs on to the pass array's vgp strap at the centre.
 
 band 1.2 {
     {vss        -4.6   0.5}
@@ -630,14 +630,14 @@ band 1.2 {
     {enb         4.3}
     {knb         4.85}
 } {
-    segment [run xbuf.xm10 vss shunt vgp] -bottom -2.5 -centre $pass_centre
-    segment [chain [run xbuf.xkn vss kng shunt 2] [run xbuf.xkv vss kng vout 2] \
-                   [run xbuf.xkv vss kng vout 2] [run xbuf.xkn vss kng shunt 2]] -bottom -2.0 -gap 1.0
     segment [run xbuf.xknd vss knb knb 1] -bottom -2.05
     segment [run xbuf.xknd vss knb knb 1] -bottom -2.05
-    segment [run xbuf.xofff vss enb fold] -bottom -0.05
     segment [run xbuf.xoffs vss enb shunt] -bottom -0.05
-    tap vss p -4.6 $x_dev [expr {$cursor + 0.5}]
+    segment [run xbuf.xofff vss enb fold] -bottom -0.05
+    segment [chain [run xbuf.xkn vss kng shunt 2] [run xbuf.xkv vss kng vout 2] \
+                   [run xbuf.xkv vss kng vout 2] [run xbuf.xkn vss kng shunt 2]] -bottom -2.0
+    segment [run xbuf.xm10 vss shunt vgp] -bottom -2.5 -gap 1.0
+    tap vss p -4.6 $x_dev [expr {$pass_centre + $vgp_half + 0.5}]
 
     set id [lane_at vgp -1.85]
     set y [dict get $lane($id) y]
@@ -645,43 +645,46 @@ band 1.2 {
     rect via2 [expr {$pass_centre - $vgp_half + 0.1}] [expr {$y - 0.44}] [expr {$pass_centre + $vgp_half - 0.1}] [expr {$y + 0.44}]
     widen $id [expr {$pass_centre - $vgp_half}] [expr {$pass_centre + $vgp_half}]
 }
+set caps_from [expr {$band_top + 1.5}]
 
 # ------------------------------------------------------------------------------
 # NMOS sinks on nbias, common centroid
 # ------------------------------------------------------------------------------
-# Every finger is 4/1. The two sinks alternate in pairs about their drains,
-# each half the mirror image of the other, with one finger of the core's
-# reference diode at the inner end of each half. The buffer's one-finger
-# reference stands at the centre in a diffusion of its own.
+# The two sinks alternate in pairs of 8/1 fingers about their drains, each
+# half the mirror image of the other. Their 4/1 references stand at the
+# centre: the buffer's one finger between the two of the core's.
 
 band 0.6 {
-    {vss        -2.75  0.5}
-    {fold       -1.6}
-    {vfb        -0.96}
-    {vss        -0.32}
-    {kpb         0.32}
-    {nbias       0.96}
-    {nbias_b     1.6}
-    {nbias       2.75}
-    {nbias_b     3.3}
+    {vss        -0.6   0.5}
+    {vss         0.5}
+    {kpb         1.1}
+    {nbias       1.7}
+    {nbias_b     2.3}
+    {vfb         4.1}
+    {fold        4.7}
+    {nbias       8.75}
+    {nbias_b     9.3}
 } {
     set sinks [dict create xout.xmldo {nbias vfb} xbuf.xnfold {nbias_b fold}]
     set order [spread [list xout.xmldo [half_of xout.xmldo] xbuf.xnfold [half_of xbuf.xnfold]]]
     if {[fingers xnref] != 2 || [fingers xbuf.xnref] != 1} {
         error "the sink array expects references of 2 and 1 fingers"
     }
-    segment [run xbuf.xkpb vss nbias_b kpb] -bottom -1.0
-    segment [mirrored [chain [run xnref nbias nbias vss 1] [pairs vss $sinks $order]]] -bottom -2.0 -gap 1.0
-    segment [run xbuf.xnref vss nbias_b nbias_b] -bottom -2.0
-    segment [chain [run xnref nbias nbias vss 1] [pairs vss $sinks $order]] -bottom -2.0
-    tap vss p -2.75 $x_dev [expr {$cursor + 0.5}]
+    segment [run xbuf.xkpb vss nbias_b kpb]
+    segment [mirrored [pairs vss $sinks $order]] -gap 1.0
+    segment [run xnref vss nbias nbias 1]
+    segment [run xbuf.xnref vss nbias_b nbias_b]
+    segment [run xnref nbias nbias vss 1]
+    segment [pairs vss $sinks $order]
+    tap vss p -0.6 $x_dev [expr {$cursor + 0.5}]
 }
 
 # ------------------------------------------------------------------------------
 # Fold, cascodes, output disable and the NMOS load pair
 # ------------------------------------------------------------------------------
 # The fold cascode xncas is split about xnf. The LVT pair xea and xeb
-# alternate in pairs of 10 um fingers.
+# alternate in pairs of 10 um fingers. The devices on z stand nearest the
+# field.
 
 band 0.6 {
     {vss        -3.4   0.5}
@@ -707,73 +710,64 @@ band 0.6 {
     {ga         10.75}
     {gb         11.3}
 } {
-    segment [run xout.xmdis vss enb vout]
-    segment [run xout.xmsink vss vfb vfb]
-    segment [run xbuf.xncas vfb vbc z [expr {[fingers xbuf.xncas] / 2}]]
-    segment [run xbuf.xnf fold vbc shunt]
-    segment [run xbuf.xncas vfb vbc z [expr {[fingers xbuf.xncas] / 2}]]
-    segment [chain [run xbuf.xzl.xsk vfb sd vss 3] [run xbuf.xzl.xsd vss sd sd] \
-                   [run xbuf.xzl.xsk vss sd vfb 2]]
-    segment [chain [run xbuf.xzl.xnsa gpa spn vfb] [run xbuf.xzl.xnsb vfb spn gpb]]
-    segment [run xbuf.xzl.xnpd vfb spn spn]
-    segment [run xbuf.xnbc vss vbc vbc]
     set quads {}
     for {set k 0} {$k < [fingers xbuf.xzl.xea] / 2} {incr k} {
         lappend quads [run xbuf.xzl.xea z ga zmid 1] [run xbuf.xzl.xeb zmid gb zhf 2] \
             [run xbuf.xzl.xea zmid ga z 1]
     }
-    segment [run xbuf.xzl.xdb gb gb zhf] -gap 1.2
+    segment [run xbuf.xzl.xdb gb gb zhf]
     segment [chain [run xbuf.xzl.xda ga ga z] {*}$quads] -gap 1.0
+    segment [run xbuf.xncas vfb vbc z [expr {[fingers xbuf.xncas] / 2}]] -gap 1.2
+    segment [run xbuf.xnf fold vbc shunt]
+    segment [run xbuf.xncas vfb vbc z [expr {[fingers xbuf.xncas] / 2}]]
+    segment [run xout.xmdis vss enb vout]
+    segment [run xout.xmsink vss vfb vfb]
+    segment [chain [run xbuf.xzl.xsk vfb sd vss 3] [run xbuf.xzl.xsd vss sd sd] \
+                   [run xbuf.xzl.xsk vss sd vfb 2]]
+    segment [chain [run xbuf.xzl.xnsa gpa spn vfb] [run xbuf.xzl.xnsb vfb spn gpb]]
+    segment [run xbuf.xzl.xnpd vfb spn spn]
+    segment [run xbuf.xnbc vss vbc vbc]
     tap vss p -3.4 $x_dev [expr {$cursor + 0.5}]
 }
 
 # ------------------------------------------------------------------------------
 # PMOS mirrors on bias_core
 # ------------------------------------------------------------------------------
-# Two rows of 4/2 fingers, each symmetric about its centre. The reference
-# xpref and one pair of xpvgp sit at the centre of the first row, xpn at the
-# centre of the second.
+# One row symmetric about its centre: pairs of 8/2 fingers of the three
+# copies on either side of the 4/2 references xpref and xpn, the copies on
+# shunt and z innermost to keep their lanes short. The odd finger of xpvgp
+# ends the row.
 
-set mirror [dict create xpref {bias_core bias_core} xpn {bias_core nbias} \
-    xbuf.xpsrc {bias_core z} xbuf.xpsh {bias_core shunt} xbuf.xpvgp {bias_core vgp}]
+set mirror [dict create xbuf.xpsrc {bias_core z} xbuf.xpsh {bias_core shunt} \
+    xbuf.xpvgp {bias_core vgp}]
 
 band 1.0 {
-    {vin        -2.85  0.5}
-    {vgp        -2.1}
-    {shunt      -1.55}
-    {z          -1.0}
-    {bias_core  -0.45}
-    {bias_core   4.8}
+    {vin        -0.6   0.5}
+    {vin         0.5}
+    {knb         1.1}
+    {vbc         1.7}
+    {nbias_b     2.3}
+    {nbias       2.9}
+    {bias_core   3.5}
+    {z           4.7}
+    {shunt       5.3}
+    {vgp         5.9}
+    {bias_core   8.8}
 } {
-    set half [concat xpref [spread [list xbuf.xpsrc [half_of xbuf.xpsrc] xbuf.xpsh [half_of xbuf.xpsh]]]]
-    if {[fingers xpref] != 4} {
-        error "the mirror rows expect a reference of 4 fingers"
+    if {[fingers xpref] != 4 || [fingers xpn] != 2 || [fingers xbuf.xpvgp] % 2 != 1} {
+        error "the mirror row expects xpref of 4 fingers, xpn of 2 and an odd xpvgp"
     }
-    segment [chain [mirrored [pairs vin $mirror $half]] [pairs vin $mirror xbuf.xpvgp] \
-                   [pairs vin $mirror $half]]
-    tap vin n -2.85 $x_dev [expr {$cursor + 0.3}]
-    well [expr {$x_dev - 0.5}] [expr {$cursor + 0.8}]
-}
-
-band 0.6 {
-    {vin        -3.4   0.5}
-    {knb        -2.65}
-    {vbc        -2.1}
-    {nbias_b    -1.55}
-    {vgp        -1.0}
-    {nbias      -0.45}
-    {bias_core   4.8}
-} {
-    set half [lrepeat [half_of xbuf.xpvgp 2] xbuf.xpvgp]
-    if {[fingers xpn] != 2} {
-        error "the mirror rows expect xpn of 2 fingers"
-    }
-    segment [chain [mirrored [pairs vin $mirror $half]] [pairs vin $mirror xpn] [pairs vin $mirror $half]]
+    set half [concat [lrepeat [half_of xbuf.xpsh] xbuf.xpsh] [lrepeat [half_of xbuf.xpsrc] xbuf.xpsrc] \
+                  [lrepeat [half_of xbuf.xpvgp 1] xbuf.xpvgp]]
     segment [run xbuf.xpn vin bias_core nbias_b]
-    segment [run xbuf.xpc vin bias_core vbc]
+    segment [mirrored [pairs vin $mirror $half]] -gap 1.0
+    segment [chain [run xpn nbias bias_core vin 1] [run xpref vin bias_core bias_core] \
+                   [run xpn vin bias_core nbias 1]]
+    segment [chain [pairs vin $mirror $half] [run xbuf.xpvgp vin bias_core vgp 1]]
+    segment [run xbuf.xpc vin bias_core vbc] -gap 1.0
     segment [run xbuf.xknb vin bias_core knb]
     segment [run xpdec vin bias_core vin]
-    tap vin n -3.4 $x_dev [expr {$cursor + 0.3}]
+    tap vin n -0.6 $x_dev [expr {$cursor + 0.3}]
     well [expr {$x_dev - 0.5}] [expr {$cursor + 0.8}]
 }
 
@@ -837,7 +831,8 @@ band 0.6 {
 # ------------------------------------------------------------------------------
 # M8 and the z side of the PMOS load pair share the well on z; the zhf side
 # has its well on zhf and MC its well on vout. The well taps run along the
-# top, within 15 um of every diffusion (LU.3).
+# top, within 15 um of every diffusion (LU.3), and the wells end below the
+# diffusion, since z is loaded by its well. M8's gates reach the z tap.
 
 band 2.2 {
     {vout       -4.85}
@@ -850,26 +845,25 @@ band 2.2 {
     {fold       -1.0}
     {vgp        -0.45}
     {vctrl       5.9}
-    {z          10.8}
-    {gpa        11.35}
-    {gpb        11.9}
-    {z          12.7   0.5}
-    {zhf        13.35  0.5}
-    {vout       14.0   0.5}
+    {gpa        10.75}
+    {gpb        11.3}
+    {z          11.9   0.5}
+    {zhf        12.55  0.5}
+    {vout       13.2   0.5}
 } {
     set wells {}
     segment [run xbuf.xm8 vgp z fold]
     set from $segment_left
     segment [chain [run xbuf.xzl.xpda gpa gpa z] [run xbuf.xzl.xpea z gpa zmp]] -gap 0.8
-    lappend wells z 12.7 $from $segment_right
+    lappend wells z 11.9 $from $segment_right
     segment [chain [run xbuf.xzl.xpdb gpb gpb zhf] [run xbuf.xzl.xpeb zhf gpb zmp]] -gap 2.7
-    lappend wells zhf 13.35 $segment_left $segment_right
+    lappend wells zhf 12.55 $segment_left $segment_right
     segment [chain [run xout.xmc1 vfb vctrl vout 1] [run xout.xmc2 vout vctrl vfb 1] \
                    [run xout.xmc3 vfb vctrl vout 1]] -gap 2.7
-    lappend wells vout 14.0 $segment_left $segment_right
+    lappend wells vout 13.2 $segment_left $segment_right
     foreach {net y x1 x2} $wells {
         tap $net n $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]
-        well [expr {$x1 - 0.6}] [expr {$x2 + 0.6}] 0.3
+        rect nwell [expr {$x1 - 0.6}] [expr {$band_y - 0.5}] [expr {$x2 + 0.6}] [expr {$band_y + $y + 0.55}]
     }
 }
 
@@ -901,11 +895,18 @@ band 1.2 [resistor_lanes $names $a_nets $b_nets] {
 # ------------------------------------------------------------------------------
 # MIM capacitors
 # ------------------------------------------------------------------------------
+# The rows stand over the bands from the sink array up, where met3 and met4
+# are free. The capacitors with a bottom plate on vin come first; those on
+# kpg, kng and vfb stand highest, over the resistors and beyond, with the
+# kick capacitors nearest the field.
 
-capacitor_row 1.5 {xbuf.xcsh1 xbuf.xcsh2 xout.xcff xbuf.xkpc xbuf.xknc}
-capacitor_row 1.3 {xbuf.xzl.xchf1 xbuf.xzl.xchf2 xbuf.xzl.xchf3 xbuf.xzl.xcf}
-capacitor_row 1.3 {xbuf.xzl.xcref1 xbuf.xzl.xcref2 xbuf.xzl.xcref3 xbuf.xzl.xcref4}
+set devices_top $band_top
+set band_top $caps_from
+capacitor_row 0.0 {xbuf.xzl.xcref1 xbuf.xzl.xcref2 xbuf.xzl.xcref3 xbuf.xzl.xcref4}
 capacitor_row 1.3 {xbuf.xzl.xcref5 xbuf.xzl.xcref6 xbuf.xzl.xcref7 xbuf.xzl.xcref8}
+capacitor_row 1.3 {xbuf.xzl.xchf1 xbuf.xzl.xchf2 xbuf.xzl.xchf3 xbuf.xzl.xcf}
+capacitor_row 1.3 {xbuf.xkpc xbuf.xknc xout.xcff xbuf.xcsh1 xbuf.xcsh2}
+set band_top [expr {max($band_top, $devices_top)}]
 
 # ==============================================================================
 # Lanes and trunks
