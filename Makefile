@@ -12,7 +12,7 @@ TYPICAL := function dc load_step psrr quiescent startup bias_start
 CROSSING_CORNERS := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := function dc bias_block control_block core_block gate_range
 
-.PHONY: all typical test signoff netlists crossings layout extracted $(BENCHES) $(BLOCKS)
+.PHONY: all typical test signoff netlists crossings layout extracted picture $(BENCHES) $(BLOCKS)
 
 all: netlists test
 
@@ -38,6 +38,10 @@ layout:
 	    && ! grep -q '^Error' magic.log && test -s umafvf_core.gds \
 	    || { grep -i error magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; }
 	@grep '^umafvf_core:' build/layout/magic.log
+
+# picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/umafvf_core.gds doc/umafvf_core.png
 
 # ------------------------------------------------------------------------------
 # Extracted core for the benches, its fingers merged
