@@ -77,7 +77,7 @@ dash marks a corner that the row does not cover.
 ## 2 Blocks
 
 The regulator's blocks and their ports are given below. umafvf_output and
-umafvf_buffer sit inside umafvf_core, the block that will be drawn.
+umafvf_buffer sit inside umafvf_core, the block that is drawn.
 umafvf_buffer has vout as well as the planned ports, for its droop detector.
 
 | Cell | Ports | Contents |
@@ -101,8 +101,12 @@ Two commands set up and exercise the project on a fresh machine of this kind:
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
 the whole sign-off, and `make crossings` runs the shortest benches at the
-crossed corners. CI (`.ci/run`) rebuilds the generated netlists, runs the
-tests and then `signoff run` on each configuration in `signoff/`.
+crossed corners. `make layout` draws the core into `build/layout/`, and
+`make extracted` draws it, extracts it and merges its parallel fingers into
+the netlist that the benches simulate. `make picture` renders
+`doc/umafvf_core.png`. CI (`.ci/run`) rebuilds the generated netlists, draws
+and extracts the core, runs the tests and then `signoff run` on each
+configuration in `signoff/`.
 
 ## 4 Tools
 
@@ -111,7 +115,9 @@ tests and then `signoff run` on each configuration in `signoff/`.
 | signoff | The project's sign-off command; it runs the benches at each corner and judges every figure against the locked limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
 | ngspice 45 | All simulation. Debian serves no ngspice 45, so the one installed on the machine image is used and CI checks its version. |
 | tclsh 8.6, tcltest | Measurements in `meas/` and their tests, from Debian's `tcl` package |
-| SKY130 (sky130A) under `$PDK_ROOT` | Device models: 1.8 V MOS, cap_mim_m3_1 and res_high_po |
+| SKY130 (sky130A) under `$PDK_ROOT` | Device models: 1.8 V MOS, cap_mim_m3_1 and res_high_po; Magic's device generators and rules, KLayout's DRC deck |
+| Magic 8.3 | Draws the core from the kit's generators (`layout/umafvf_core.tcl`); signoff runs its DRC and extraction |
+| KLayout (Python module under `$PYTHON_EXE`) | The kit's DRC deck, run by signoff, and the picture of the core (`layout/render.py`) |
 
 ## 5 Layout of the repository
 
@@ -120,9 +126,10 @@ tests and then `signoff run` on each configuration in `signoff/`.
 | `cells/` | One block a file, hand-written SPICE; `umafvf_cap.spice` is typed out by `umafvf_cap.tcl` |
 | `benches/` | ngspice decks, one per row; the loop-gain bench is `loop.tcl`, which splits the loop's net in the netlist and runs `loop.sp` |
 | `meas/` | Tcl measurements run as the benches' post scripts |
-| `signoff/` | The configuration, the copy of the locked limits and the pending list |
+| `layout/` | The Magic script of the core, the pass array it places, the finger merge of the extraction and the picture script |
+| `signoff/` | The configurations (the regulator and the drawn core), the copy of the locked limits and the pending list |
 | `tests/` | tcltest suite; `tests/cases/` holds synthetic waveforms written by `tests/cases/generate.tcl` |
-| `doc/` | Review table, pass gate range, crossings and one note per design failure (`doc/failures/`) |
+| `doc/` | Review table, pass gate range, crossings, the picture of the core and one note per design failure (`doc/failures/`) |
 
 ## 6 Benches
 
