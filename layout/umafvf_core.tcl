@@ -141,7 +141,6 @@ set x_dev [expr {$x + 1.0}]
 
 set pass_in_core 1
 source [file join [file dirname [info script]] umafvf_pass.tcl]
-set pass_width  [expr {$x_right + $margin}]
 set pass_height [expr {$y_high + $margin}]
 
 file delete -force umafvf_core.mag
@@ -922,7 +921,6 @@ foreach id $lanes {
     dict incr count [dict get $lane($id) net]
 }
 
-set right 0.0
 foreach id $lanes {
     dict with lane($id) {}
     if {$x2 < $x1} {
@@ -939,7 +937,6 @@ foreach id $lanes {
         error "net $net has [dict get $count $net] lanes and no trunk"
     }
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    set right [expr {max($right, $x2)}]
 }
 
 # Lanes of one layer may share a height only where they do not overlap.
@@ -972,9 +969,6 @@ foreach net [array names span] {
 # Ports and output
 # ==============================================================================
 
-set width  [expr {max($right, $x_dev + $pass_width) + 0.5}]
-set height [expr {$band_top + 0.5}]
-
 set index 0
 foreach net {vin vout} {
     foreach id $lanes {
@@ -991,6 +985,11 @@ foreach net {vctrl vss en enb bias_core} {
     port_label $net m3 [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 0.2}] [expr {$y + 0.5}] [incr index]
 }
 
+select top cell
+units microns
+lassign [box values] x1 y1 x2 y2
+set width  [expr {$x2 - $x1}]
+set height [expr {$y2 - $y1}]
 puts [format "umafvf_core: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 writeall force
 gds write umafvf_core.gds
