@@ -46,8 +46,11 @@ picture: layout
 # ------------------------------------------------------------------------------
 # Extracted core for the benches, its fingers merged
 # ------------------------------------------------------------------------------
+# layout/extract.toml names no extracted netlist, because signoff extract
+# would check the one named before writing the new one.
 extracted: layout
-	signoff extract signoff/umafvf_core.toml umafvf_core
+	rm -f build/extracted/umafvf_core.merged.spice
+	signoff extract layout/extract.toml umafvf_core
 	tclsh layout/merge_fingers.tcl build/extracted/umafvf_core.spice \
 	    build/extracted/umafvf_core.merged.spice
 

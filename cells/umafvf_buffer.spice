@@ -48,7 +48,7 @@ xm10    vgp    shunt vss  vss  sky130_fd_pr__nfet_01v8     w=160 l=0.15 nf=32 ad
 * ------------------------------------------------------------------------------
 * Each kick gate is coupled to z by a MIM capacitor and held at the gate
 * voltage of its own bias diode through 150 kohm, so the kick devices rest
-* at 1 to 2 uA at every corner and load, whatever z's level. A fall of z
+* at a few uA at every corner and load, whatever z's level. A fall of z
 * turns xkp hard on and charges M10's gate; a rise turns xkn on, which
 * discharges it, and xkv, which pulls vout down. The coupling acts above
 * about 1 MHz (150 kohm with 0.8 to 1.25 pF), so a kick lasts about 100 ns.
@@ -61,18 +61,21 @@ xkpr    kpb    kpg   vss       sky130_fd_pr__res_high_po_0p35 l=140
 xkpc    z      kpg             sky130_fd_pr__cap_mim_m3_1  w=25  l=25
 xkp     shunt  kpg   vin  vin  sky130_fd_pr__pfet_01v8     w=20  l=0.25 nf=4  ad=2.9   as=3.77  pd=23.2  ps=30.2
 
-* release kicks, 1 and 1.5 uA at rest
+* release kicks, four and three diode currents at rest. xkv's rest current
+* is drawn from vout and counts in the quiescent current, which holds it at
+* 24 um.
 xknb    knb    bias  vin  vin  sky130_fd_pr__pfet_01v8     w=2   l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58
 xknd    knb    knb   vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=0.25 nf=2  ad=1.16  as=2.32  pd=10.3  ps=20.6
 xknr    knb    kng   vss       sky130_fd_pr__res_high_po_0p35 l=140
 xknc    z      kng             sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-xkn     shunt  kng   vss  vss  sky130_fd_pr__nfet_01v8     w=16  l=0.25 nf=4  ad=2.32  as=2.9   pd=18.5  ps=23.2
-xkv     vout   kng   vss  vss  sky130_fd_pr__nfet_01v8     w=16  l=0.25 nf=4  ad=2.32  as=2.9   pd=18.5  ps=23.2
+xkn     shunt  kng   vss  vss  sky130_fd_pr__nfet_01v8     w=32  l=0.25 nf=8  ad=4.64  as=5.22  pd=37    ps=41.6
+xkv     vout   kng   vss  vss  sky130_fd_pr__nfet_01v8     w=24  l=0.25 nf=6  ad=3.48  as=4.06  pd=27.8  ps=32.4
 
-* Shunt node compensation: 2.9 pF behind 2.7 kohm. Below 20 MHz the capacitor
+* Shunt node compensation: 2.9 pF behind 2.1 kohm. Below 20 MHz the capacitor
 * sets the buffer loop's crossing at light load; above it the resistor leaves
-* the loop gain flat, near one at 10 mA.
-xrsh    shunt  shcomp vss      sky130_fd_pr__res_high_po_0p35 l=2.6
+* the loop gain flat, below one at 10 mA, so that the crossing stays under
+* the poles that the drawn wiring adds above 100 MHz.
+xrsh    shunt  shcomp vss      sky130_fd_pr__res_high_po_0p35 l=2.0
 xcsh1   shcomp vss             sky130_fd_pr__cap_mim_m3_1  w=27  l=27
 xcsh2   shcomp vss             sky130_fd_pr__cap_mim_m3_1  w=27  l=27
 

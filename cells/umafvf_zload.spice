@@ -85,9 +85,13 @@ xcps    spn    vgpf  xcpm vin  sky130_fd_pr__pfet_01v8     w=2.7  l=0.18       a
 xnpd    spn    spn   vfb  vss  sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16  as=1.16  pd=8.58  ps=8.58
 xnsa    gpa    spn   vfb  vss  sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16  as=1.16  pd=8.58  ps=8.58
 xnsb    gpb    spn   vfb  vss  sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16  as=1.16  pd=8.58  ps=8.58
-xpda    gpa    gpa   z    z    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.35       ad=2.9   as=2.9   pd=20.6  ps=20.6
-xpdb    gpb    gpb   zhf  zhf  sky130_fd_pr__pfet_01v8_lvt w=10   l=0.35       ad=2.9   as=2.9   pd=20.6  ps=20.6
-xpea    z      gpa   zmp  z    sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 nf=4  ad=11.6  as=17.4  pd=46.3  ps=69.5
-xpeb    zmp    gpb   zhf  zhf  sky130_fd_pr__pfet_01v8_lvt w=80   l=0.35 nf=4  ad=11.6  as=17.4  pd=46.3  ps=69.5
+* The diodes are narrow so that they stay saturated at ff 125 C, where the
+* LVT threshold falls to about 40 mV. At 10 um they sat 10 mV across at light
+* load and tripled the pair's conductance there, which lagged z at the
+* no-load crossover. The pair devices are 16 diode widths.
+xpda    gpa    gpa   z    z    sky130_fd_pr__pfet_01v8_lvt w=2.5  l=0.35       ad=0.725 as=0.725 pd=5.58  ps=5.58
+xpdb    gpb    gpb   zhf  zhf  sky130_fd_pr__pfet_01v8_lvt w=2.5  l=0.35       ad=0.725 as=0.725 pd=5.58  ps=5.58
+xpea    z      gpa   zmp  z    sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 nf=2  ad=5.8   as=11.6  pd=22.9  ps=45.8
+xpeb    zmp    gpb   zhf  zhf  sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 nf=2  ad=5.8   as=11.6  pd=22.9  ps=45.8
 
 .ends umafvf_zload

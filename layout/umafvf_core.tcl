@@ -48,8 +48,8 @@ size  xbuf.xkpd           pfet_01v8       5       0.25    5
 size  xbuf.xkp            pfet_01v8       20      0.25    5
 size  xbuf.xknb           pfet_01v8       2       2       2
 size  xbuf.xknd           nfet_01v8       8       0.25    4
-size  xbuf.xkn            nfet_01v8       16      0.25    4
-size  xbuf.xkv            nfet_01v8       16      0.25    4
+size  xbuf.xkn            nfet_01v8       32      0.25    4
+size  xbuf.xkv            nfet_01v8       24      0.25    4
 size  xbuf.xoffz          pfet_01v8       0.42    0.15    0.42
 size  xbuf.xofff          nfet_01v8       2       0.15    2
 size  xbuf.xoffs          nfet_01v8       2       0.15    2
@@ -74,10 +74,10 @@ size  xbuf.xzl.xsk        nfet_01v8       25      0.5     5
 size  xbuf.xzl.xnpd       nfet_01v8       4       1       4
 size  xbuf.xzl.xnsa       nfet_01v8       4       1       4
 size  xbuf.xzl.xnsb       nfet_01v8       4       1       4
-size  xbuf.xzl.xpda       pfet_01v8_lvt   10      0.35    10
-size  xbuf.xzl.xpdb       pfet_01v8_lvt   10      0.35    10
-size  xbuf.xzl.xpea       pfet_01v8_lvt   80      0.35    10
-size  xbuf.xzl.xpeb       pfet_01v8_lvt   80      0.35    10
+size  xbuf.xzl.xpda       pfet_01v8_lvt   2.5     0.35    2.5
+size  xbuf.xzl.xpdb       pfet_01v8_lvt   2.5     0.35    2.5
+size  xbuf.xzl.xpea       pfet_01v8_lvt   40      0.35    10
+size  xbuf.xzl.xpeb       pfet_01v8_lvt   40      0.35    10
 
 # Poly resistors, drawn as equal segments in series
 
@@ -85,7 +85,7 @@ size  xbuf.xzl.xpeb       pfet_01v8_lvt   80      0.35    10
 array set resistors {
           xbuf.xkpr           {140    4}
           xbuf.xknr           {140    4}
-          xbuf.xrsh           {2.6    2}
+          xbuf.xrsh           {2.0    2}
           xbuf.xzl.xrz        {14     2}
           xbuf.xzl.xrf        {100    4}
 }
@@ -633,8 +633,8 @@ band 1.2 {
     segment [run xbuf.xknd vss knb knb 1] -bottom -2.05
     segment [run xbuf.xoffs vss enb shunt] -bottom -0.05
     segment [run xbuf.xofff vss enb fold] -bottom -0.05
-    segment [chain [run xbuf.xkn vss kng shunt 2] [run xbuf.xkv vss kng vout 2] \
-                   [run xbuf.xkv vss kng vout 2] [run xbuf.xkn vss kng shunt 2]] -bottom -2.0
+    segment [chain [run xbuf.xkn vss kng shunt 4] [run xbuf.xkv vss kng vout 3] \
+                   [run xbuf.xkv vout kng vss 3] [run xbuf.xkn vss kng shunt 4]] -bottom -2.0
     segment [run xbuf.xm10 vss shunt vgp] -bottom -2.5 -gap 1.0
     tap vss p -4.6 $x_dev [expr {$pass_centre + $vgp_half + 0.5}]
 
@@ -853,10 +853,13 @@ band 2.2 {
     set wells {}
     segment [run xbuf.xm8 vgp z fold]
     set from $segment_left
-    segment [chain [run xbuf.xzl.xpda gpa gpa z] [run xbuf.xzl.xpea z gpa zmp]] -gap 0.8
+    segment [run xbuf.xzl.xpda gpa gpa z] -gap 0.8
+    segment [run xbuf.xzl.xpea z gpa zmp]
     lappend wells z 11.9 $from $segment_right
-    segment [chain [run xbuf.xzl.xpdb gpb gpb zhf] [run xbuf.xzl.xpeb zhf gpb zmp]] -gap 2.7
-    lappend wells zhf 12.55 $segment_left $segment_right
+    segment [run xbuf.xzl.xpdb gpb gpb zhf] -gap 2.7
+    set from $segment_left
+    segment [run xbuf.xzl.xpeb zhf gpb zmp]
+    lappend wells zhf 12.55 $from $segment_right
     segment [chain [run xout.xmc1 vfb vctrl vout 1] [run xout.xmc2 vout vctrl vfb 1] \
                    [run xout.xmc3 vfb vctrl vout 1]] -gap 2.7
     lappend wells vout 13.2 $segment_left $segment_right
