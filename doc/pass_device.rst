@@ -69,10 +69,10 @@ reads the operating point there.
 Every width meets the gm·ro condition four times over, because with 0.42 V
 across it and a Vdsat near 0.11 V the device stays saturated at the slow
 corner. Width therefore buys gate margin and transconductance, not gain.
-The buffer drives the pass gate no lower than 0.490 V at ss, -40 C, 1.62 V
-(``signoff sim signoff/umafvf.toml gate_range --corner ss_cold``), so the
-5 mm device keeps 63 mV of margin at 10 mA, where 3 mm would keep about
-28 mV. The larger gm also lowers the gate swing that a load step asks for.
+The core drives the pass gate no lower than 0.492 V at ss, -40 C, 1.62 V
+(``signoff sim signoff/umafvf.toml gate_range --corner ss_cold``, on the
+extracted core), so the 5 mm device keeps 61 mV of margin at 10 mA, where
+3 mm would keep about 26 mV. The larger gm also lowers the gate swing that a load step asks for.
 The price is the gate capacitance, 5.1 pF at 10 mA, which M9 (K = 10) and
 the buffer's current pay for, and the array's area.
 

@@ -3,13 +3,13 @@ Pass gate range
 
 The pass device needs its gate lowest at the slow corner with the lowest
 input, and highest at the fast corner with no load. The buffer must reach
-both. The table below gives, for each corner, the gate voltage that the
-output stage needs with vout held at 1.2 V, and the lowest and highest gate
-voltage that the buffer drives alone with MC's share of the fold current
-forced to zero and to all of IB_LDO. Both come from single-block runs of
-``benches/core_block.sp``: ``signoff sim signoff/umafvf.toml core_block
---corner C`` for the sign-off corners and ``make crossings`` for the
-crossed ones, on 2026-12-24.
+both. The table below gives, for each sign-off corner, the gate voltage that
+the output stage needs with vout held at 1.2 V, and the lowest and highest
+gate voltage that the whole core drives with vout held at 1.2 V and vctrl at
+the input (MC off, all of IB_LDO folded out of z) and at ground (MC carrying
+all of it). The figures come from ``signoff sim signoff/umafvf.toml
+gate_range --corner C`` (``benches/gate_range.sp``) on the merged extraction
+of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -22,43 +22,31 @@ crossed ones, on 2026-12-24.
      - Reached, high (V)
      - Margin at 10 mA (mV)
    * - tt, 1.8 V, 27 C
-     - 1.187
+     - 1.193
      - 0.908
-     - 0.848
-     - 0.242
-     - 1.799
-     - 666
+     - 0.849
+     - 0.655
+     - 1.800
+     - 253
    * - ss, 1.62 V, -40 C
-     - 0.794
+     - 0.795
      - 0.553
      - 0.501
-     - 0.210
+     - 0.492
      - 1.620
-     - 342
+     - 61
    * - ff, 1.98 V, 125 C
-     - 1.632
-     - 1.326
+     - 1.646
+     - 1.327
      - 1.255
-     - 0.292
-     - 1.814
-     - 1034
-   * - ss, 1.98 V, -40 C
-     - 1.172
-     - 0.929
-     - 0.878
-     - 0.213
-     - 1.980
-     - 716
-   * - ff, 1.62 V, 125 C
-     - 1.252
-     - 0.946
-     - 0.873
-     - 0.281
-     - 1.485
-     - 665
+     - 0.862
+     - 1.899
+     - 465
 
-At the slow corner the buffer reaches 0.21 V, 342 mV below the 0.553 V that
-10 mA needs. The fold is what makes this possible: without it (M8's drain on
-M10's gate) vgp stopped at 0.64 V, see ``failures/core-plain-fvf-range.rst``.
-At the fast corner the highest gate voltage (1.81 V) sits 0.18 V above what
-0.1 mA needs, so the pass device can be throttled to MC's 40 uA at no load.
+At the slow corner the core reaches 0.492 V, 61 mV below the 0.553 V that
+10 mA needs, and 9 mV above what 20 mA would need. The fold makes this
+possible: without it (M8's drain on M10's gate) vgp stopped at 0.64 V, see
+``failures/core-plain-fvf-range.rst``. z's floor, which M8's well on z lifts
+by about 90 mV, sets the lowest gate voltage. At the fast corner the
+highest gate voltage sits 0.25 V above what 0.1 mA needs, so the pass
+device can be throttled at no load.

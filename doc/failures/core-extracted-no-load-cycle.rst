@@ -1,0 +1,26 @@
+Extracted core: no-load relaxation cycle under mismatch
+======================================================
+
+With the drawn core simulated as extracted, the accuracy rows fail at
+ss, -40 C and 1.98 V. In the sign-off step of ``.ci/run`` on 2026-12-24,
+6 of the 30 mismatch samples of the dc bench read output errors of 274 to
+335 mV at no load and 0.1 mA, which gives 415.8 mV at 3 sigma against
+36 mV. The other 24 samples read at most 4.5 mV, and the corner at 1.62 V
+reads 34.1 mV at 3 sigma. The schematic of the same cells passes the same
+case with 5.2 mV (``signoff sim signoff/umafvf.toml dc --corner ss_cold
+--at vdd=1.98 --schematic``).
+
+The deck of sample 2, rerun with the core's nodes saved, shows no fixed
+operating point. From the end of the input ramp vout swings between 1.1 V
+and the input (1.98 V) with a period of 2 to 4 us. vctrl follows it between
+0.27 V and 1.2 V, and the shunt node switches M10 fully on and off, so the
+pass gate jumps between 0.83 V and 1.98 V. The dc bench averages vout over
+2 us, which reads as the large error.
+
+The cause is the FVF loop's margin at light load. On the extraction it
+reads 39.0 deg at ss_cold and no load (``signoff sim signoff/umafvf.toml
+loop_fvf --corner ss_cold``), against 46.2 deg on the schematic, and the
+samples whose mismatch lowers it further fall into the cycle that core
+candidate e's overflow sink suppressed on the schematic. The same margin is
+on the pending list, with its records. No fix was tried, so the rows stay
+pending until the light-load FVF margin is restored on the extracted core.
