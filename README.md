@@ -19,7 +19,7 @@ every error that the FVF loop leaves by N+1.
                                       │                  │                  │
    EN ──► ┌──────────────┐ enb, bias  │  ┌─────────────┐ │       ┌──────────┴─────┐
           │ umafvf_bias  ├───────────►│  │umafvf_buffer│  VGP    │ umafvf_output  │
-          │ beta mult.,  ├──────┐     │  │ fold vfb→z, ├────────►│ MPASS (1:20 M9)│
+          │ beta mult.,  ├──────┐     │  │ fold vfb→z, ├────────►│ MPASS (1:10 M9)│
           │ start-up, EN │      │     │  │ FFVF z→VGP, │         │ MC (LVT)       ├──┬──► VOUT
           └──────────────┘      │     │  │ M9 diode    │◄────────┤ IB_LDO, disable│  │
                                 ▼     │  └─────────────┘  VFB    └───────▲────────┘  │
@@ -34,60 +34,86 @@ every error that the FVF loop leaves by N+1.
 
 ## 1 Status
 
-This is a first cut. Every block is transistors, the whole regulator
-regulates at every corner, and every row of the specification has a bench
-except the model's, which waits for the Verilog-A model.
-Several dynamic rows are still missed and are listed in `signoff/pending`
-with their figures and reasons. Nothing is drawn yet, so every figure is from
-the schematic, with estimated wire capacitance.
+Every block is transistors, and the FVF loop core (umafvf_core) is drawn in
+Magic, DRC-clean in Magic and KLayout and LVS-matched. Every row runs with
+the core as extracted (capacitance only, its parallel fingers merged), and
+the other blocks as schematics with estimated wiring. The load step's droop
+and settling, the buffer and outer loop margins and the DC rows are met at
+every corner. The rows still missed are listed in `signoff/pending` with
+their figures, reasons and the records of the attempts: the release
+overshoot at ff_hot, the FVF margin at light load, supply rejection at 1 MHz
+at ss_cold and 1.62 V, the accuracy rows at ss_cold and 1.98 V (a no-load
+relaxation cycle in 6 of 30 mismatch samples), the FVF load error at ff_hot
+and the output with the reference at 0 V. The Verilog-A model and the
+datasheet are not built yet.
 
 The table below gives each row of the specification and the project's own
-rows, from `signoff run signoff/umafvf.toml` on 2026-12-24, the sign-off step
-of `.ci/run` (copied from `spec/table.md` and `spec/values.csv` of that run).
-Each figure is the worst over the loads and supplies that the row covers, and
-for the mismatch rows it is the 3-sigma value about the mean of 30 samples. A
-dash marks a corner that the row does not cover.
+rows, from `signoff run signoff/umafvf.toml` in the sign-off step of
+`.ci/run` on 2026-12-24 (from `spec/values.csv` of that run). Each figure is
+the worst at that corner over the loads and supplies that the row covers,
+and for the mismatch rows it is the 3-sigma value about the mean of 30
+samples. Every figure is taken with the core extracted. A dash marks a
+corner that the row does not cover.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Whole regulator regulates, typical corner (`function_typical`) | at most 36 mV | 0.946 | — | — | met |
-| Whole regulator regulates, every corner (`function`) | at most 36 mV | 0.946 | 0.793 | 1.126 | met |
-| Output error from 1.200 V, 0 to 10 mA, 1.62 to 1.98 V, 3-sigma mismatch (`accuracy`) | at most 36 mV | 4.581 | 4.788 | 5.437 | met |
-| Droop, 0.1 to 10 mA load step with 100 ns edges (`droop`) | at most 150 mV | 550.1 | 841.2 | 255.3 | missed, pending |
-| Overshoot, 10 to 0.1 mA load step with 100 ns edges (`overshoot`) | at most 150 mV | 595 | 416.4 | 771 | missed, pending |
-| Settling to within 1% after either load edge (`settling`) | at most 2 us | 2.123 | 2.211 | 2.263 | missed, pending |
-| Supply rejection at DC, 10 mA load (`psrr_dc`) | at least 40 dB | 73.81 | 44.47 | 65.83 | met |
-| Supply rejection at 1 MHz, 10 mA load (`psrr_1mhz`) | at least 20 dB | 17.18 | 7.426 | 18.27 | missed, pending |
-| Phase margin of the fast FVF loop, 0 to 10 mA (`phase_margin_fvf`) | at least 45 deg | 30.3 | 27.46 | 38.89 | missed, pending |
-| Phase margin of the folded FVF buffer's local loop, 0 to 10 mA (`phase_margin_buffer`) | at least 45 deg | 44.36 | 78.14 | -89.9 | missed, pending |
-| Phase margin of the outer loop through the control voltage generator, 0 to 10 mA (`phase_margin_outer`) | at least 45 deg | 57.84 | 58.85 | 66.69 | met |
-| Output within 2% after enable, input ramped in 10 us (`startup`) | at most 20 us | 11.84 | 16.39 | 7.608 | met |
-| Beta-multiplier current within 10% of final, timed from the end of the input ramp (`bias_startup`) | at most 5 us | 0 | 0 | 0 | met |
-| Quiescent current at no load (`quiescent`) | at most 150 uA | 128.8 | — | — | met |
+| Whole regulator regulates, typical corner (`function_typical`) | at most 36 mV | 1.426 | — | — | met |
+| Whole regulator regulates, every corner (`function`) | at most 36 mV | 1.426 | 0.949 | 2.323 | met |
+| Output error from 1.200 V, 0 to 10 mA, 1.62 to 1.98 V, 3-sigma mismatch (`accuracy`) | at most 36 mV | 5.356 | 415.8 | 6.434 | missed, pending |
+| Droop, 0.1 to 10 mA load step with 100 ns edges (`droop`) | at most 150 mV | 141.9 | 135.9 | 138.7 | met |
+| Overshoot, 10 to 0.1 mA load step with 100 ns edges (`overshoot`) | at most 150 mV | 142.4 | 120.7 | 163.5 | missed, pending |
+| Settling to within 1% after either load edge (`settling`) | at most 2 us | 0.7355 | 0.991 | 0.7582 | met |
+| Supply rejection at DC, 10 mA load (`psrr_dc`) | at least 40 dB | 61.24 | 48.37 | 60.09 | met |
+| Supply rejection at 1 MHz, 10 mA load (`psrr_1mhz`) | at least 20 dB | 21.92 | 11.49 | 21.81 | missed, pending |
+| Phase margin of the fast FVF loop, 0 to 10 mA (`phase_margin_fvf`) | at least 45 deg | 39.52 | 38.99 | 35.91 | missed, pending |
+| Phase margin of the folded FVF buffer's local loop, 0 to 10 mA (`phase_margin_buffer`) | at least 45 deg | 49.43 | 46.82 | 51.16 | met |
+| Phase margin of the outer loop, 0 to 10 mA (`phase_margin_outer`) | at least 45 deg | 75.88 | 77.6 | 74.27 | met |
+| Output within 2% after enable, input ramped in 10 us (`startup`) | at most 20 us | 9.84 | 12.46 | 7.479 | met |
+| Beta-multiplier current within 10% of final, from the end of the ramp (`bias_startup`) | at most 5 us | 0 | 0 | 0 | met |
+| Quiescent current at no load (`quiescent`) | at most 150 uA | 149.9 | — | — | met |
 | Model load-step droop against the transistors (`model_agreement`) | at most 20 % | — | — | — | not built, pending |
-| Output error from 1.200 V at a 20 mA load (`regulation_20ma`) | at most 36 mV | 0.968 | 0.892 | 1.115 | met, stretch row |
-| Supply rejection of 30 dB at 1 MHz, 10 mA load (`psrr_1mhz_30db`) | at least 30 dB | 17.18 | 7.426 | 18.27 | missed, stretch row |
-| Highest signed output error, 0 to 10 mA, 3-sigma mismatch (`accuracy_high`) | at most 36 mV | 5.074 | 5.473 | 5.6 | met |
-| Lowest signed output error, 0 to 10 mA, 3-sigma mismatch (`accuracy_low`) | at least -36 mV | -3.002 | -3.762 | -2.739 | met |
-| FVF load error before the split pair divides it, 0 to 10 mA (`fvf_error`) | at most 60 mV | 0.729 | 12.88 | 36.36 | met |
-| Output error up to 10 mA at ss, -40 C, 1.62 V, no mismatch (`regulation_slow`) | at most 36 mV | — | 0.854 | — | met |
-| Highest output while disabled, no load (`disabled_output`) | at most 100 mV | 14.78 | 18.33 | 57.16 | met |
-| Highest output with the reference held at 0 V and EN high (`reference_low_output`) | at most 100 mV | 1316 | 785.7 | 1233 | missed, pending |
+| Output error at a 20 mA load (stretch) (`regulation_20ma`) | at most 36 mV | 1.627 | 1.072 | 2.803 | stretch, met |
+| Supply rejection of 30 dB at 1 MHz, 10 mA load (stretch) (`psrr_1mhz_30db`) | at least 30 dB | 21.92 | 11.49 | 21.81 | stretch, missed |
+| Highest signed output error, 3-sigma mismatch (`accuracy_high`) | at most 36 mV | 5.604 | 415.9 | 6.434 | missed, pending |
+| Lowest signed output error, 3-sigma mismatch (`accuracy_low`) | at least -36 mV | -2.676 | -3.543 | -2.102 | met |
+| FVF load error before the split pair divides it (`fvf_error`) | at most 60 mV | 21.87 | 21.91 | 69.27 | missed, pending |
+| Output error up to 10 mA at ss, -40 C, 1.62 V, no mismatch (`regulation_slow`) | at most 36 mV | — | 1.08 | — | met |
+| Highest output while disabled, no load (`disabled_output`) | at most 100 mV | 18.66 | 21.73 | 34.46 | met |
+| Highest output with the reference at 0 V and EN high (`reference_low_output`) | at most 100 mV | 1397 | 969.8 | 1318 | missed, pending |
+
+The supply current at 10 mA is 11.55 mA at tt and 1.62 V, 11.27 mA at tt
+and 1.98 V, 11.67 mA at ss_cold and 1.62 V and 11.21 mA at ff_hot and 1.98 V
+(the dc bench's supply_10ma_ma in the same run, nominal samples). Most of the excess
+over the load is M9, a 1:10 copy of the pass device, with the smaller
+pass-current copies of the z load; both are free of the quiescent row.
+
+The drawn core is shown below (`doc/umafvf_core.png`, rendered by
+`layout/render.py`). It measures 182.76 um by 184.80 um, 33,774 um2, with
+the 5 mm pass device and M9 in one array at the bottom, M9 at its centroid
+column, the NMOS sinks and the PMOS mirrors in common-centroid rows above
+it, and the MIM capacitors in rows over the device bands. Its sign-off
+(`signoff run signoff/umafvf_core.toml`) reads 5.7 pF of wiring and holds
+one row of the core alone, the gain from vout to the pass gate at 20 MHz and
+10 mA (at most 1, met).
+
+![umafvf_core](doc/umafvf_core.png)
 
 ## 2 Blocks
 
-The regulator's blocks and their ports are given below. umafvf_output and
-umafvf_buffer sit inside umafvf_core, the block that is drawn.
-umafvf_buffer has vout as well as the planned ports, for its droop detector.
+The regulator's blocks and their ports are given below. umafvf_output,
+umafvf_buffer and umafvf_zload sit inside umafvf_core, the block that is
+drawn. umafvf_buffer has vout as well as the planned ports, for the release
+kick that pulls vout down.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | umafvf | vin vout vref en vss | Top level: the four leaf blocks and estimated wiring |
 | umafvf_bias | vin vss en enb bias_control bias_core | Beta multiplier with res_high_po, start-up, enable inverter; sinks about 4 uA from each consumer's reference diode |
 | umafvf_control | vin vss vref vout vctrl en enb bias_control | Two-stage Miller amplifier with the 50 : 49+1 split NMOS pair, LVT load, 14.5 pF returned to a cascode source, LVT level shifter M6, disable clamps |
-| umafvf_core | vin vout vctrl vss en enb bias_core | Output stage, buffer and the local mirror |
-| umafvf_output | vin vout vctrl vfb vgp vss en enb bias | 5 mm pass device (L = 0.18 um), MC (four LVT units), IB_LDO (60 uA), gate pull-up and output pull-down |
-| umafvf_buffer | vin vss vout vfb vgp en enb bias | Cascode fold into z with a lag network, M8 follower folded into M10, M10b booster, droop detector, Miller network, M9 (1:20), disable clamps |
+| umafvf_core | vin vout vctrl vss en enb bias_core | Output stage, buffer, z load and the local mirrors; drawn, 33,774 um2 |
+| umafvf_output | vin vout vctrl vfb vgp vss en enb bias | 5 mm pass device (L = 0.18 um), MC (three LVT units of 5/0.5), IB_LDO (56 uA), 1 pF feedforward from vout to vfb, overflow sink, gate pull-up and output pull-down |
+| umafvf_buffer | vin vss vout vfb vgp en enb bias | Cascode fold into z, M8 follower (LVT, well on z) folded into the shunt device M10, class-AB kicks from z on the shunt node and vout, shunt compensation of 2.9 pF behind 2.1 kohm, M9 (1:10), disable clamps |
+| umafvf_zload | vin vss z vfb vgp | 15 kohm from z to a 15 pF integrator, and NMOS and PMOS pairs whose conductance follows the pass current, returned to 4.4 pF |
 | umafvf_cap | vout vss | 100 pF of cap_mim_m3_1 in 55 units |
 
 ## 3 Using it
@@ -129,7 +155,7 @@ configuration in `signoff/`.
 | `layout/` | The Magic script of the core, the pass array it places, the finger merge of the extraction and the picture script |
 | `signoff/` | The configurations (the regulator and the drawn core), the copy of the locked limits and the pending list |
 | `tests/` | tcltest suite; `tests/cases/` holds synthetic waveforms written by `tests/cases/generate.tcl` |
-| `doc/` | Review table, pass gate range, crossings, the picture of the core and one note per design failure (`doc/failures/`) |
+| `doc/` | Review table, pass device and gate range, crossings, loop margins against small steps, the picture of the core and one note per design failure (`doc/failures/`) |
 
 ## 6 Benches
 
