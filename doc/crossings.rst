@@ -51,7 +51,8 @@ Two cases fail. At ss, -40 C with low res and cap and 1.98 V the output sits
 near 1.45 V at no load and 0.1 mA, and regulates from 1 mA up. This is the
 no-load relaxation cycle of the extracted core, which the sign-off corner
 ss_cold at 1.98 V shows in 6 of its 30 mismatch samples
-(``failures/core-extracted-no-load-cycle.rst``). It is covered by the
+(``failures/core-extracted-no-load-cycle.rst``, which also records the
+runs made on this crossing to find its cause). It is covered by the
 accuracy rows, which are pending for it, and is not kept as a row of its
 own. At ff, 125 C the FVF load error reaches 84.0 mV with high res and cap
 (69.3 mV at the sign-off corner), against the project's 60 mV; it is
