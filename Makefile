@@ -47,7 +47,17 @@ picture: layout
 # Extracted core for the benches, its fingers merged
 # ------------------------------------------------------------------------------
 # layout/extract.toml names no extracted netlist, because signoff extract
-# would check the one named before writing the new one.
+# would check the one named before writing the new one. The benches need the
+# merged netlist, so they rebuild it when the core or its script changes.
+EXTRACTED := build/extracted/umafvf_core.merged.spice
+CORE      := $(wildcard cells/umafvf_core.spice cells/umafvf_output.spice \
+                        cells/umafvf_buffer.spice cells/umafvf_zload.spice \
+                        layout/umafvf_core.tcl layout/umafvf_pass.tcl \
+                        layout/merge_fingers.tcl)
+
+$(EXTRACTED): $(CORE)
+	$(MAKE) extracted
+
 extracted: layout
 	rm -f build/extracted/umafvf_core.merged.spice
 	signoff extract layout/extract.toml umafvf_core
@@ -59,7 +69,7 @@ extracted: layout
 # ------------------------------------------------------------------------------
 # Every bench runs and prints its figures; the target then fails if any bench
 # missed a row or could not run, and names those benches.
-typical: netlists
+typical: netlists $(EXTRACTED)
 	@missed=""; \
 	for bench in $(TYPICAL); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || missed="$$missed $$bench"; \
@@ -75,19 +85,19 @@ test:
 # ------------------------------------------------------------------------------
 # One bench at one corner: make load_step CORNER=ss_cold
 # ------------------------------------------------------------------------------
-$(BENCHES) $(BLOCKS): netlists
+$(BENCHES) $(BLOCKS): netlists $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: netlists
+signoff: netlists $(EXTRACTED)
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Crossings, outside sign-off; results go to build/crossings.txt
 # ------------------------------------------------------------------------------
-crossings: netlists
+crossings: netlists $(EXTRACTED)
 	@mkdir -p build
 	@for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \
