@@ -96,8 +96,8 @@ The first review's findings, with the fix that went into the design.
      - A railed loop can print a phase margin.
      - Medium
      - The loop measurement fails on no crossing and on an output more than
-       0.1 V from 1.2 V; a lead past +180 degrees gives a negative margin.
-     - tcltest loop cases (no crossing, railed, reversed, lead past 180).
+       0.1 V from 1.2 V; a phase lead past +180 degrees gives a negative margin.
+     - tcltest loop cases (no crossing, railed, reversed, phase lead past 180).
    * - 11
      - A fault aimed at a mismatch row costs 180 runs.
      - Low

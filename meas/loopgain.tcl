@@ -183,7 +183,7 @@ proc loopgain::crossings {frequency gain {label "loop gain"}} {
         }
         # The margin is the distance of the unwrapped phase from the negative
         # real axis, on whichever side it has travelled: 180 + phase for a
-        # lag, 180 - phase for a lead. A lead past +180 deg crossed that axis
+        # lag, 180 - phase for a phase lead. A phase lead past +180 deg crossed that axis
         # with |T| above 1, so it gives a negative margin, never one above
         # 180 deg.
         set x [expr {($a + $b) / 2.0}]

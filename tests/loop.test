@@ -115,7 +115,7 @@ test loop-2.5 {the worst crossing is reported, last in frequency} -body {
 # points are made up to test the rule alone: |T| falls from 10 to 0.1 over
 # four decades while the phase rises from 0 to +450 deg, so it is +225 deg
 # where |T| is 1.
-test loop-2.7 {a lead past +180 degrees at the crossing gives a negative margin} -body {
+test loop-2.7 {a phase lead past +180 degrees at the crossing gives a negative margin} -body {
     set frequency {}
     set gain {}
     for {set k 0} {$k <= 80} {incr k} {

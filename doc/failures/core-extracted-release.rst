@@ -1,9 +1,11 @@
 Extracted core: release overshoot and loop margins
 ==================================================
 
-The drawn core (layout/umafvf_core.tcl) carries about 5.7 pF of wiring
-capacitance, of which 966 fF sits on vgp (786 fF inside the pass-device
-array), 282 fF on z, 203 fF on vfb and 97 fF on the shunt node. The first
+The drawn core (layout/umafvf_core.tcl), in its first extraction with core
+candidate e's sizes (``signoff run signoff/umafvf_core.toml --only
+drc,lvs,pex``), carried 5.7 pF of wiring capacitance, of which 966 fF sat on
+vgp (786 fF inside the pass-device array), 282 fF on z, 203 fF on vfb and
+97 fF on the shunt node, read from the extracted netlist. The first
 extraction met DRC and LVS but lost rows that the schematic had met. With
 the schematic's sizes of core candidate e, ``signoff sim signoff/umafvf.toml
 load_step --corner C`` on the merged extraction read the figures below.
@@ -29,8 +31,8 @@ load_step --corner C`` on the merged extraction read the figures below.
      - 32.7
 
 The FVF margin is the worst of ``loop_fvf`` over its four loads, at 0 and
-0.1 mA. Replacing one node's extracted capacitance at a time on the
-schematic showed that the shunt node and the fold and vfb nodes each cost
+0.1 mA. Hand runs of the load-step deck with the extracted capacitors
+added to the schematic, one node's left out at a time, showed that the shunt node and the fold and vfb nodes each cost
 about 10 mV of droop, and z and vgp about 2.5 deg each.
 
 The release is the harder edge. At ff_hot the load falls from 10 to 0.1 mA

@@ -148,7 +148,7 @@ reads 68.7 degrees instead of 46.0. From 1 to 10 MHz vctrl follows vout with a
 flat ratio of about 0.43 through the control block's input and Miller
 capacitors, at +57 degrees at 3 MHz. MC then sees 0.77 - 0.36j of the output
 error, which costs about 25 degrees at the no-load crossover near 3 MHz. The
-same path adds lead at 10 to 20 MHz, where the 1 mA loop crosses. With zref
+same path adds phase lead at 10 to 20 MHz, where the 1 mA loop crosses. With zref
 replaced by 1 nF in a hand loop run, the ff_hot margins read 45.8, 43.7, 45.9
 and 44.2 degrees, so the zref zero costs about 9 degrees at no load.
 
@@ -157,7 +157,7 @@ and 44.2 degrees, so the zref zero costs about 9 degrees at no load.
 
 A capacitor from vctrl to vss filters the control block's feedthrough. With
 5 pF (hand loop, ff_hot) the margins read 57.7, 60.1, 37.2 and 41.9 degrees,
-because the lead at 1 and 10 mA goes with the lag. With 2 pF the raw psrr
+because the phase lead at 1 and 10 mA goes with the lag. With 2 pF the raw psrr
 deck read 10.7 dB at ss_cold and 1.62 V (12.1 before), and 20.9 dB at tt and
 ff_hot at 1.62 V. Dropped, as it moves both rows the wrong way at 1 and
 10 mA.
@@ -190,7 +190,7 @@ pair sizes at ff_hot, with zhf as found, gave the margins in the table below.
 
 With fewer pair widths the pair's conductance and capacitance on z fall,
 the 1 mA loop crosses near 29 MHz, and the phase falls fast there once the
-control block's lead is gone.
+control block's phase lead is gone.
 
 3.4 Larger zhf
 ~~~~~~~~~~~~~~
@@ -386,7 +386,7 @@ load error at ff 125 C and 1.98 V (69.4 mV) are unchanged.
 
 The no-load margin is held by the outer loop's feedthrough onto vctrl between
 1 and 10 MHz (Section 3.1), which lies in the control block. The same path
-gives the 1 mA loop its lead, so a control block with less feedthrough would
+gives the 1 mA loop its phase lead, so a control block with less feedthrough would
 also need a lower 1 mA crossover in the core. Neither was tried. The rejection row needs a fold that keeps its cascode
 saturated with z at 0.13 V, or a z that tracks vin without the cascode, so
 it needs a change of topology. A class-AB pull-up of z on the release would

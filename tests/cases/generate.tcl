@@ -166,7 +166,7 @@ proc unity_crossings {factors low high} {
             }
             set f [expr {10 ** (($a + $b) / 2.0)}]
             # distance of the phase from the negative real axis, on the side
-            # it has travelled (a lead past +180 deg is a negative margin)
+            # it has travelled (a phase lead past +180 deg is a negative margin)
             lappend found [list $f [expr {180.0 - abs([lindex [loop_gain $factors $f] 1])}]]
         }
         set previous $level

@@ -92,8 +92,8 @@ The drawn core is shown below (`doc/umafvf_core.png`, rendered by
 the 5 mm pass device and M9 in one array at the bottom, M9 at its centroid
 column, the NMOS sinks and the PMOS mirrors in common-centroid rows above
 it, and the MIM capacitors in rows over the device bands. Its sign-off
-(`signoff run signoff/umafvf_core.toml`) reads 5.7 pF of wiring and holds
-one row of the core alone, the gain from vout to the pass gate at 20 MHz and
+(`signoff run signoff/umafvf_core.toml` in the same CI run) reads 5.6 pF of
+wiring (umafvf_core.wiring_fF) and holds one row of the core alone, the gain from vout to the pass gate at 20 MHz and
 10 mA (at most 1, met).
 
 ![umafvf_core](doc/umafvf_core.png)
