@@ -120,25 +120,25 @@ proc step::measure {path} {
     lassign [lindex $edges 0] rise_start
     lassign [lindex $edges 1] fall_start
 
-    # droop and overshoot
-    set before_rise [settle::at $times $vout $rise_start]
-    set before_fall [settle::at $times $vout $fall_start]
-    set lowest [expr {min($before_rise, $before_fall)}]
-    set highest $before_fall
-    foreach t $times v $vout {
-        if {$t >= $rise_start && $t <= $fall_start} {
-            set lowest [expr {min($lowest, $v)}]
+    # droop and overshoot of each edge, up to the next edge
+    set stops [list $fall_start [lindex $times end]]
+    foreach edge {rise fall} start [list $rise_start $fall_start] stop $stops {
+        set before [settle::at $times $vout $start]
+        set lowest $before
+        set highest $before
+        foreach t $times v $vout {
+            if {$t >= $start && $t <= $stop} {
+                set lowest [expr {min($lowest, $v)}]
+                set highest [expr {max($highest, $v)}]
+            }
         }
-        if {$t >= $fall_start} {
-            set highest [expr {max($highest, $v)}]
-        }
+        set droop($edge) [expr {$before - $lowest}]
+        set overshoot($edge) [expr {$highest - $before}]
     }
-    set droop [expr {$before_rise - $lowest}]
-    set overshoot [expr {$highest - $before_fall}]
-    if {$droop <= 0.0} {
+    if {$droop(rise) <= 0.0} {
         error "$path: inverted step, vout does not fall after the load rises"
     }
-    if {$overshoot <= 0.0} {
+    if {$overshoot(fall) <= 0.0} {
         error "$path: inverted step, vout does not rise after the load falls"
     }
 
@@ -156,9 +156,13 @@ proc step::measure {path} {
     }
 
     return [dict create \
-        droop_mv       [expr {$droop * 1e3}] \
-        overshoot_mv   [expr {$overshoot * 1e3}] \
-        settle_rise_us $settle(rise) \
-        settle_fall_us $settle(fall) \
-        settle_us      [expr {max($settle(rise), $settle(fall))}]]
+        droop_mv           [expr {max($droop(rise), $droop(fall)) * 1e3}] \
+        overshoot_mv       [expr {max($overshoot(rise), $overshoot(fall)) * 1e3}] \
+        droop_rise_mv      [expr {$droop(rise) * 1e3}] \
+        droop_fall_mv      [expr {$droop(fall) * 1e3}] \
+        overshoot_rise_mv  [expr {$overshoot(rise) * 1e3}] \
+        overshoot_fall_mv  [expr {$overshoot(fall) * 1e3}] \
+        settle_rise_us     $settle(rise) \
+        settle_fall_us     $settle(fall) \
+        settle_us          [expr {max($settle(rise), $settle(fall))}]]
 }

@@ -74,6 +74,9 @@ test cases-1.3 {every good case has its answers} -body {
         loop_two_pole pm_deg        loop_three_pole pm_deg
         loop_multi_first pm_deg     loop_multi_last pm_deg
         load_step settle_us         load_step_slow_rise settle_us
+        load_step_deeper settle_us  load_step_deeper_pair step_change_mv
+        load_step_release_ring droop_fall_mv
+        load_step_rise_ring overshoot_rise_mv
         startup_ramp settle_us      startup_enable settle_us
         bias_10us start_us          bias_slow start_us
         bias_plateau start_us       bias_1ms start_us

@@ -343,6 +343,8 @@ write_loop loop_inverted.txt \
 # The load is 0.1 mA, rising to 10 mA over 100 ns at 1 us and falling back
 # over 100 ns at 5 us. vout holds for 20 ns after each edge begins, moves
 # linearly to its extreme at the end of the edge, then recovers exponentially.
+# A ringing edge first swings along a half cosine to a rebound past its
+# settled level, 150 ns after the extreme, and recovers from there.
 
 set step(low)    1e-4
 set step(high)   10e-3
@@ -350,6 +352,7 @@ set step(rise)   1e-6
 set step(fall)   5e-6
 set step(edge)   100e-9
 set step(delay)  20e-9
+set step(ring)   150e-9
 set step(end)    9e-6
 
 # Time grid in integer picoseconds, finer near each edge as a simulator
@@ -405,9 +408,11 @@ proc step_current {t {swapped 0}} {
 }
 
 # Parameters: v0 before the step, v1 and v2 the settled levels after each
-# edge, vmin and vmax the extremes, tau1 and tau2 the recovery time constants.
+# edge, vmin and vmax the extremes, tau1 and tau2 the recovery time constants,
+# and for a ringing edge ring1 or ring2 its rebound level.
 proc step_voltage {t p} {
     global step
+    set p [dict merge {ring1 {} ring2 {}} $p]
     dict with p {}
     set bottom [expr {$step(rise) + $step(edge)}]
     set top [expr {$step(fall) + $step(edge)}]
@@ -418,16 +423,29 @@ proc step_voltage {t p} {
         return [ramp $t [expr {$step(rise) + $step(delay)}] \
                     [expr {$step(edge) - $step(delay)}] $v0 $vmin]
     }
-    set recovery [expr {$v1 - ($v1 - $vmin) * exp(-($t - $bottom) / $tau1)}]
     if {$t <= $step(fall) + $step(delay)} {
-        return $recovery
+        return [recovery [expr {$t - $bottom}] $vmin $ring1 $v1 $tau1]
     }
     set held [step_voltage [expr {$step(fall) + $step(delay)}] $p]
     if {$t <= $top} {
         return [ramp $t [expr {$step(fall) + $step(delay)}] \
                     [expr {$step(edge) - $step(delay)}] $held $vmax]
     }
-    expr {$v2 + ($vmax - $v2) * exp(-($t - $top) / $tau2)}
+    recovery [expr {$t - $top}] $vmax $ring2 $v2 $tau2
+}
+
+# x seconds after the extreme of an edge
+proc recovery {x extreme rebound settled tau} {
+    global step pi
+    if {$rebound ne ""} {
+        if {$x <= $step(ring)} {
+            return [expr {$extreme + ($rebound - $extreme)
+                          * (1.0 - cos($pi * $x / $step(ring))) / 2.0}]
+        }
+        set x [expr {$x - $step(ring)}]
+        set extreme $rebound
+    }
+    expr {$settled + ($extreme - $settled) * exp(-$x / $tau)}
 }
 
 proc write_step {name p {swapped 0} {mirrored 0}} {
@@ -445,9 +463,25 @@ proc write_step {name p {swapped 0} {mirrored 0}} {
     write_wrdata $name {time vout iload} [list $times $vout $iload]
 }
 
+# Entry into a band of 1% of final, in us after start, of the exponential
+# tail that leaves the level from at t0 and decays with tau toward settled.
+proc tail_entry_us {start t0 from settled tau final} {
+    set band [expr {0.01 * $final}]
+    if {abs($from - $final) <= $band} {
+        error "a tail from $from starts inside the band around $final"
+    }
+    set edge [expr {$from > $final ? $final + $band : $final - $band}]
+    set entry [expr {$t0 + $tau * log(($from - $settled) / ($edge - $settled))}]
+    expr {($entry - $start) * 1e6}
+}
+
 # Closed-form figures, with each edge starting at 1% of the 100 ns ramp.
+# Every piece of vout is monotonic and the extremes and rebounds fall on
+# samples of the grid, so the lowest and highest level after an edge is one
+# of the ends of its pieces.
 proc step_answer {case p} {
     global step
+    set p [dict merge {ring1 {} ring2 {}} $p]
     dict with p {}
     set times [step_grid]
     set rise_start [expr {$step(rise) + 0.01 * $step(edge)}]
@@ -455,41 +489,96 @@ proc step_answer {case p} {
     set bottom [expr {$step(rise) + $step(edge)}]
     set top [expr {$step(fall) + $step(edge)}]
 
+    # droop and overshoot of each edge
     set before_fall [step_voltage $fall_start $p]
-    answer $case droop_mv [expr {($v0 - $vmin) * 1e3}]
-    answer $case overshoot_mv [expr {($vmax - $before_fall) * 1e3}]
+    set held [step_voltage [expr {$step(fall) + $step(delay)}] $p]
+    set after_rise [list $v0 $vmin $before_fall {*}$ring1]
+    set after_fall [list $before_fall $held $vmax {*}$ring2 \
+                        [step_voltage $step(end) $p]]
+    set figures [dict create \
+        droop_rise_mv     [expr {($v0 - [tcl::mathfunc::min {*}$after_rise]) * 1e3}] \
+        droop_fall_mv     [expr {($before_fall - [tcl::mathfunc::min {*}$after_fall]) * 1e3}] \
+        overshoot_rise_mv [expr {([tcl::mathfunc::max {*}$after_rise] - $v0) * 1e3}] \
+        overshoot_fall_mv [expr {([tcl::mathfunc::max {*}$after_fall] - $before_fall) * 1e3}]]
+    foreach name {droop overshoot} {
+        dict set figures ${name}_mv [expr {max([dict get $figures ${name}_rise_mv],
+                                                [dict get $figures ${name}_fall_mv])}]
+    }
 
-    # rise: band around the last sample before the fall starts
+    # Settling is measured into a band around the last sample before the next
+    # edge, or of the record, and the last entry is on the exponential tail.
     foreach t $times {
         if {$t < $fall_start} {
             set last $t
         }
     }
-    set final [step_voltage $last $p]
-    set band [expr {0.01 * $final}]
-    set entry [expr {$bottom + $tau1 * log(($v1 - $vmin) / ($band + $v1 - $final))}]
-    set rise [expr {($entry - $rise_start) * 1e6}]
+    set rise_tail [expr {$ring1 eq "" ? $bottom : $bottom + $step(ring)}]
+    set fall_tail [expr {$ring2 eq "" ? $top : $top + $step(ring)}]
+    set rise_from [expr {$ring1 eq "" ? $vmin : $ring1}]
+    set fall_from [expr {$ring2 eq "" ? $vmax : $ring2}]
+    set rise [tail_entry_us $rise_start $rise_tail $rise_from $v1 $tau1 \
+                  [step_voltage $last $p]]
+    set fall [tail_entry_us $fall_start $fall_tail $fall_from $v2 $tau2 \
+                  [step_voltage [lindex $times end] $p]]
+    dict set figures settle_rise_us $rise
+    dict set figures settle_fall_us $fall
+    dict set figures settle_us [expr {max($rise, $fall)}]
 
-    # fall: band around the last sample of the record
-    set final [step_voltage [lindex $times end] $p]
-    set band [expr {0.01 * $final}]
-    set entry [expr {$top + $tau2 * log(($vmax - $v2) / ($band + $final - $v2))}]
-    set fall [expr {($entry - $fall_start) * 1e6}]
+    foreach name {droop_mv overshoot_mv droop_rise_mv droop_fall_mv
+                  overshoot_rise_mv overshoot_fall_mv
+                  settle_rise_us settle_fall_us settle_us} {
+        answer $case $name [dict get $figures $name]
+    }
+    return $figures
+}
 
-    answer $case settle_rise_us $rise
-    answer $case settle_fall_us $fall
-    answer $case settle_us [expr {max($rise, $fall)}]
+# Figures of the post script given two runs of one step: the worse of each,
+# and the larger change of droop or overshoot between them.
+proc pair_answer {case first second} {
+    foreach name {droop_mv overshoot_mv settle_us} {
+        answer $case $name [expr {max([dict get $first $name], [dict get $second $name])}]
+    }
+    set change 0.0
+    foreach name {droop_mv overshoot_mv} {
+        set change [expr {max($change,
+                              abs([dict get $first $name] - [dict get $second $name]))}]
+    }
+    answer $case step_change_mv $change
 }
 
 # the falling edge settles last
 set fast_rise {v0 1.2 v1 1.198 v2 1.2 vmin 1.115 vmax 1.26 tau1 250e-9 tau2 400e-9}
 write_step load_step.txt $fast_rise
-step_answer load_step $fast_rise
+set fast_figures [step_answer load_step $fast_rise]
 
 # the rising edge settles last
 set slow_rise {v0 1.2 v1 1.197 v2 1.2 vmin 1.08 vmax 1.24 tau1 700e-9 tau2 150e-9}
 write_step load_step_slow_rise.txt $slow_rise
 step_answer load_step_slow_rise $slow_rise
+
+# The fast-rise step as a finer time step might find it, with a droop 2 mV
+# deeper and an overshoot 0.5 mV lower, so that each run has one worse figure.
+set deeper [dict replace $fast_rise vmin 1.113 vmax 1.2595]
+write_step load_step_deeper.txt $deeper
+pair_answer load_step_deeper_pair $fast_figures [step_answer load_step_deeper $deeper]
+
+# The release overshoots 42 mV and rings 33 mV below its level, past the
+# 25 mV droop and 15 mV rebound of the rise. Both worst figures come from it.
+set release_ring {
+    v0 1.2 v1 1.198 v2 1.2 vmin 1.175 vmax 1.24 ring1 1.215 ring2 1.165
+    tau1 250e-9 tau2 300e-9
+}
+write_step load_step_release_ring.txt $release_ring
+step_answer load_step_release_ring $release_ring
+
+# The rise droops 60 mV and rings 35 mV above its level, past the 27 mV
+# overshoot and 13 mV rebound of the release. Both worst figures come from it.
+set rise_ring {
+    v0 1.2 v1 1.198 v2 1.2 vmin 1.14 vmax 1.225 ring1 1.235 ring2 1.185
+    tau1 300e-9 tau2 200e-9
+}
+write_step load_step_rise_ring.txt $rise_ring
+step_answer load_step_rise_ring $rise_ring
 
 # inverted steps: the load edges swapped, or vout moving the wrong way
 set swapped_edges {v0 1.2 v1 1.2 v2 1.198 vmin 1.26 vmax 1.115 tau1 400e-9 tau2 250e-9}
@@ -821,6 +910,6 @@ write_lines not_increasing.txt $lines
 set lines {}
 foreach entry $answers {
     lassign $entry case figure value
-    lappend lines [format "%-24s %-16s %.12g" $case $figure $value]
+    lappend lines [format "%-24s %-18s %.12g" $case $figure $value]
 }
 write_lines answers.txt $lines

@@ -37,9 +37,14 @@ every error that the FVF loop leaves by N+1.
 Every block is transistors, and the FVF loop core (umafvf_core) is drawn in
 Magic, DRC-clean in Magic and KLayout and LVS-matched. Every row runs with
 the core as extracted (capacitance only, its parallel fingers merged), and
-the other blocks as schematics with estimated wiring. The load step's droop
-and settling, the buffer and outer loop margins and the DC rows are met at
-every corner. The rows still missed are listed in `signoff/pending` with
+the other blocks as schematics with estimated wiring. The load step's
+settling, the buffer and outer loop margins and the DC rows are met at
+every corner. The droop row is missed: with the load step run at 0.25 ns
+and again at 0.125 ns, and read after either edge, the extracted core
+droops 154.0 mV at tt and 156.9 mV at ff_hot, and up to 502.1 mV at the
+crossings of input and temperature (`signoff sim signoff/umafvf.toml
+load_step` on 2026-12-25; the droop row of the table below is from that
+run). The rows still missed are listed in `signoff/pending` with
 their figures, reasons and the records of the attempts: the release
 overshoot at ff_hot, the FVF margin at light load, supply rejection at 1 MHz
 at ss_cold and 1.62 V, the accuracy rows at ss_cold and 1.98 V (a no-load
@@ -60,7 +65,7 @@ corner that the row does not cover.
 | Whole regulator regulates, typical corner (`function_typical`) | at most 36 mV | 1.426 | — | — | met |
 | Whole regulator regulates, every corner (`function`) | at most 36 mV | 1.426 | 0.949 | 2.323 | met |
 | Output error from 1.200 V, 0 to 10 mA, 1.62 to 1.98 V, 3-sigma mismatch (`accuracy`) | at most 36 mV | 5.356 | 415.8 | 6.434 | missed, pending |
-| Droop, 0.1 to 10 mA load step with 100 ns edges (`droop`) | at most 150 mV | 141.9 | 135.9 | 138.7 | met |
+| Droop, 0.1 to 10 mA load step with 100 ns edges (`droop`) | at most 150 mV | 154.0 | 140.3 | 156.9 | missed, pending |
 | Overshoot, 10 to 0.1 mA load step with 100 ns edges (`overshoot`) | at most 150 mV | 142.4 | 120.7 | 163.5 | missed, pending |
 | Settling to within 1% after either load edge (`settling`) | at most 2 us | 0.7355 | 0.991 | 0.7582 | met |
 | Supply rejection at DC, 10 mA load (`psrr_dc`) | at least 40 dB | 61.24 | 48.37 | 60.09 | met |
