@@ -10,7 +10,7 @@ BLOCKS  := bias_block control_block core_block gate_range pass_device
 TYPICAL := function dc load_step psrr quiescent startup bias_start
 
 CROSSING_CORNERS := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := function dc bias_block control_block core_block gate_range
+CROSSING_BENCHES := function dc load_step bias_block control_block core_block gate_range
 
 .PHONY: all typical test signoff netlists crossings layout extracted picture $(BENCHES) $(BLOCKS)
 
@@ -25,7 +25,7 @@ cells/umafvf_cap.spice: cells/umafvf_cap.tcl
 	tclsh $<
 
 # ------------------------------------------------------------------------------
-# Layout of the FVF core: make layout [K=10|20|40]
+# Layout of the FVF core: make layout [K=8|10|20|40]
 # ------------------------------------------------------------------------------
 # Always rebuilt, because K is not a file that make can date. Magic exits with
 # status 0 after a script error, so the log and the GDS are checked as well.

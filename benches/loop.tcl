@@ -32,11 +32,13 @@ proc fail {message} {
 #   outer   the amplifier output vbuf, at the level shifter M6 and the
 #           one-weighted input device
 # Small-step record of each loop, as {print step, stop time, measure}: the
-# fast loops settle within 0.3 us of the step at 0.2 us and are read at the
-# break, where the node settles at a new level. The outer loop settles within
+# fast loops are read at the break, where the node settles at a new level.
+# The buffer settles within 0.3 us of the step at 0.2 us. At light load the
+# FVF step is damped and z drifts on with the integrator on zref for about a
+# microsecond, so its record runs to 2 us. The outer loop settles within
 # 10 us, and is read on vout, which it brings back to its level.
 set windows {
-    fvf    {0.2n 0.5u  {}}
+    fvf    {0.2n 2u    {}}
     buffer {0.2n 0.5u  {}}
     outer  {5n   10.2u -rebound}
 }

@@ -87,6 +87,15 @@ XMSINK6       vctrl        nbias        vss          vss   sky130_fd_pr__nfet_01
 XCCTRL        vctrl        vss                             sky130_fd_pr__cap_mim_m3_1    W=22.4   L=22.4
 
 * ------------------------------------------------------------------------------
+* Reference filter
+* ------------------------------------------------------------------------------
+* The output's edge reaches vref through the 49-unit input pair, and the
+* pin's 10 kohm let it dip 45 mV in a load step. 5.4 pF holds it to a few mV.
+XCVREF1       vref         vss                             sky130_fd_pr__cap_mim_m3_1    W=30     L=30
+XCVREF2       vref         vss                             sky130_fd_pr__cap_mim_m3_1    W=30     L=30
+XCVREF3       vref         vss                             sky130_fd_pr__cap_mim_m3_1    W=30     L=30
+
+* ------------------------------------------------------------------------------
 * Disable
 * ------------------------------------------------------------------------------
 * bias off, minimum switches since the nodes carry no current while disabled

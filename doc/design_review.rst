@@ -254,3 +254,24 @@ the figure of the CI run named at the head of this document.
        0.8 MHz.
      - Rows psrr_1mhz at 1.62 V (pending, 11.5 dB at ss_cold) and phase_margin_outer at
        0 mA (met, 74.3 deg at worst).
+
+4 Load step at the crossings
+----------------------------
+
+The load step was rerun at a 0.25 ns step, after either edge and at the
+crossings of input and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - ss, 125 C, 1.98 V: kicks overdrive the pass gate, droop 502 mV.
+     - High
+     - M10 40 um, droop kick degenerated, M9 1:8, vref filtered.
+     - Rows droop_crossings, overshoot_crossings, step_convergence.

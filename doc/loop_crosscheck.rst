@@ -78,24 +78,28 @@ by tests/cases/generate.tcl.
 =============================================  =====  =================================
 Files                                          Count  Result
 =============================================  =====  =================================
-Present core, three loops, three corners       36     Passes every file
+Core candidate e, three loops, three corners   36     Passes every file
 First cut, three loops, three corners          36     Fails ff_hot, 0.1 mA, buffer loop
 loop_rhp_poles.txt, pair at 2 MHz, Q of 10     1      Fails, peak near 2 MHz, 160 deg
 loop_lhp_zeros.txt, notch at 100 kHz, Q of 10  1      Passes, 46.7 deg at 288 MHz
 =============================================  =====  =================================
 
-The present core holds a real notch of this kind. In loop_10ma.txt of the
+Core candidate e holds a real notch of this kind. In loop_10ma.txt of the
 outer loop at ss_cold, \|T\| has a notch about 60 dB down near 67 MHz, across
 which the phase rises 158 deg between two points. It passes, and the margin
 of 84.7 deg is read at 0.55 MHz.
 
-3 Present core
---------------
+3 Core candidate e
+------------------
 
-The figures of this section come from ``signoff sim signoff/umafvf.toml
-BENCH --corner tt,ss_cold,ff_hot -j 2`` for each BENCH of loop_fvf,
-loop_buffer and loop_outer. The column 1/(2 f_c) is worked out from the
-crossover.
+The figures of this section were taken on the schematic of core candidate e
+(the failure note of that name), before the core was drawn and resized, and
+are kept as the record of how each margin was checked against its step.
+They come from ``signoff sim signoff/umafvf.toml BENCH --corner
+tt,ss_cold,ff_hot -j 2`` for each BENCH of loop_fvf, loop_buffer and
+loop_outer. The column 1/(2 f_c) is worked out from the crossover. The
+margins of the present core are those of the README, and were not checked
+against their steps in this way.
 
 3.1 FVF loop
 ~~~~~~~~~~~~
@@ -230,7 +234,7 @@ the margin stands.
 3.4 Summary
 ~~~~~~~~~~~
 
-The disagreements found at the present core are listed below.
+The disagreements found at core candidate e are listed below.
 
 ===================  ============  ==========  =============================================
 Loop and loads       Margin        Step        Wrong figure and cause
@@ -281,7 +285,7 @@ run with the present measurement fails loop_buffer at ff_hot with
 ``|T| peaks near 2.09 MHz while its phase rises 206 deg over the octave
 around it, the mark of right-half-plane poles, so the phase margin is
 undecided``, and the row phase_margin_buffer is reported as not measured at
-that corner. The circuit was replaced by the present core, whose buffer loop
+that corner. The circuit was replaced by core candidate e, whose buffer loop
 reads 87.0 deg at 10.1 MHz at ff_hot and 0.1 mA and passes the guard.
 
 5 Runs
@@ -293,7 +297,7 @@ because umafvf_core is not drawn yet.
 ===================================================================  =========================================
 Run                                                                  Used in
 ===================================================================  =========================================
-Present core, loop_fvf, loop_buffer and loop_outer at three corners  Sections 2 and 3
+Candidate e, loop_fvf, loop_buffer and loop_outer at three corners   Sections 2 and 3
 First cut, loop_fvf, loop_buffer and loop_outer at three corners     Sections 2 and 4
 FVF deck with its load, step and record changed                      Section 3.1
 ``tclsh tests/all.tcl``                                              175 tests run, 175 passed, no listed miss

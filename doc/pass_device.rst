@@ -9,7 +9,7 @@ units of W = 1000 um in 200 fingers each, 5 mm in all. Its width is set at
 the corner where it is hardest to drive and where supply rejection is
 weakest: ss, -40 C, with 1.62 V at the input and 10 mA of load. There it
 must give enough loop gain for the supply rejection at 1 MHz (gm·ro of at
-least 0.5·K, which is 5 for K = 10) while its gate stays within the range
+least 0.5·K, which is 4 for K = 8) while its gate stays within the range
 that the buffer reaches.
 
 The figures below come from ``signoff sim signoff/umafvf.toml pass_device
@@ -69,11 +69,11 @@ reads the operating point there.
 Every width meets the gm·ro condition four times over, because with 0.42 V
 across it and a Vdsat near 0.11 V the device stays saturated at the slow
 corner. Width therefore buys gate margin and transconductance, not gain.
-The core drives the pass gate no lower than 0.492 V at ss, -40 C, 1.62 V
-(``signoff sim signoff/umafvf.toml gate_range --corner ss_cold``, on the
-extracted core), so the 5 mm device keeps 61 mV of margin at 10 mA, where
-3 mm would keep about 26 mV. The larger gm also lowers the gate swing that a load step asks for.
-The price is the gate capacitance, 5.1 pF at 10 mA, which M9 (K = 10) and
+The core drives the pass gate no lower than 0.490 V at ss, -40 C, 1.62 V
+(``signoff sim signoff/umafvf.toml gate_range --corner ss_cold`` on
+2026-12-25, on the extracted core), so the 5 mm device keeps 62 mV of
+margin at 10 mA, where 3 mm would keep about 28 mV. The larger gm also lowers the gate swing that a load step asks for.
+The price is the gate capacitance, 5.1 pF at 10 mA, which M9 (K = 8) and
 the buffer's current pay for, and the array's area.
 
 Note that the supply rejection still missed at ss, -40 C, 1.62 V is not set

@@ -32,7 +32,7 @@ size  xout.xmsink         nfet_01v8       20      0.5     5
 size  xout.xmgoff         pfet_01v8       20      0.15    5
 size  xout.xmdis          nfet_01v8       10      0.5     5
 size  xbuf.xpsrc          pfet_01v8       96      2       8
-size  xbuf.xpvgp          pfet_01v8       168     2       8
+size  xbuf.xpvgp          pfet_01v8       136     2       8
 size  xbuf.xpsh           pfet_01v8       64      2       8
 size  xbuf.xpn            pfet_01v8       4       2       4
 size  xbuf.xpc            pfet_01v8       6       2       3
@@ -42,14 +42,14 @@ size  xbuf.xnbc           nfet_01v8       0.5     4       0.5
 size  xbuf.xncas          nfet_01v8       40      0.5     5
 size  xbuf.xm8            pfet_01v8_lvt   200     0.35    10
 size  xbuf.xnf            nfet_01v8       4       0.5     4
-size  xbuf.xm10           nfet_01v8       160     0.15    5
+size  xbuf.xm10           nfet_01v8       40      0.15    5
 size  xbuf.xkpb           nfet_01v8       2       1       2
 size  xbuf.xkpd           pfet_01v8       5       0.25    5
-size  xbuf.xkp            pfet_01v8       20      0.25    5
+size  xbuf.xkp            pfet_01v8       40      0.25    5
 size  xbuf.xknb           pfet_01v8       2       2       2
 size  xbuf.xknd           nfet_01v8       8       0.25    4
-size  xbuf.xkn            nfet_01v8       32      0.25    4
-size  xbuf.xkv            nfet_01v8       24      0.25    4
+size  xbuf.xkn            nfet_01v8       24      0.25    4
+size  xbuf.xkv            nfet_01v8       40      0.25    4
 size  xbuf.xoffz          pfet_01v8       0.42    0.15    0.42
 size  xbuf.xofff          nfet_01v8       2       0.15    2
 size  xbuf.xoffs          nfet_01v8       2       0.15    2
@@ -79,13 +79,15 @@ size  xbuf.xzl.xpdb       pfet_01v8_lvt   2.5     0.35    2.5
 size  xbuf.xzl.xpea       pfet_01v8_lvt   40      0.35    10
 size  xbuf.xzl.xpeb       pfet_01v8_lvt   40      0.35    10
 
-# Poly resistors, drawn as equal segments in series
+# Poly resistors, drawn as equal segments in series, of res_high_po_0p35
+# unless a width is given
 
-#         instance            length  segments
+#         instance            length  segments  width
 array set resistors {
           xbuf.xkpr           {140    4}
           xbuf.xknr           {140    4}
-          xbuf.xrsh           {2.0    2}
+          xbuf.xkps           {1.2    2         1p41}
+          xbuf.xrsh           {4.0    2}
           xbuf.xzl.xrz        {14     2}
           xbuf.xzl.xrf        {100    4}
 }
@@ -98,7 +100,6 @@ array set capacitors {
           xbuf.xkpc           {25     25      z       kpg}
           xbuf.xknc           {20     20      z       kng}
           xbuf.xcsh1          {27     27      shcomp  vss}
-          xbuf.xcsh2          {27     27      shcomp  vss}
           xbuf.xzl.xcref1     {30     30      zref    vin}
           xbuf.xzl.xcref2     {30     30      zref    vin}
           xbuf.xzl.xcref3     {30     30      zref    vin}
@@ -123,7 +124,7 @@ set trunks {
     vout 1.5  vin 2.0  vss 2.0  vctrl 0.5  en 0.5  enb 0.5  bias_core 0.5
     zref 0.5  zhf 0.5  vgpf 0.5  shcomp 0.5  gpa 0.5  gpb 0.5  spn 0.5
     sd 0.5  ga 0.5  gb 0.5  vbc 0.5  fold 0.5  nbias 0.5  nbias_b 0.5
-    kpb 0.5  knb 0.5  kpg 0.5  kng 0.5  vfb 0.5  shunt 0.5  z 0.5  vgp 0.6
+    kpb 0.5  knb 0.5  kps 0.5  kpg 0.5  kng 0.5  vfb 0.5  shunt 0.5  z 0.5  vgp 0.6
 }
 set trunk_gap 0.45
 
@@ -487,26 +488,40 @@ proc well {x1 x2 {grow 0.4}} {
 # along x, and joined in series by met1 at alternate ends. An even number of
 # segments puts both ends at the left, where each takes a lane of its own.
 
-set segment_pitch 0.83
+# The generator spaces segments 0.48 um apart.
+proc resistor_width {name} {
+    global resistors
+    set width [lindex $resistors($name) 2]
+    if {$width eq ""} {
+        set width 0p35
+    }
+    return $width
+}
+
+proc segment_pitch {name} {
+    return [expr {[string map {p .} [resistor_width $name]] + 0.48}]
+}
 
 proc resistor_lanes {names a_nets b_nets} {
-    global resistors segment_pitch resistor_y
+    global resistors resistor_y
     set spec {}
     set y 0.0
     foreach name $names a $a_nets b $b_nets {
         lassign $resistors($name) length count
-        set resistor_y($name) [expr {$y + ($count - 1) * $segment_pitch / 2}]
-        lappend spec [list $a $y] [list $b [expr {$y + ($count - 1) * $segment_pitch}]]
-        set y [expr {$y + $count * $segment_pitch + 1.2}]
+        set pitch [segment_pitch $name]
+        set resistor_y($name) [expr {$y + ($count - 1) * $pitch / 2}]
+        lappend spec [list $a $y] [list $b [expr {$y + ($count - 1) * $pitch}]]
+        set y [expr {$y + $count * $pitch + 1.2}]
     }
     return $spec
 }
 
 proc resistor {name a b x} {
-    global resistors segment_pitch resistor_y band_y
+    global resistors resistor_y band_y
     lassign $resistors($name) length count
+    set segment_pitch [segment_pitch $name]
     set piece [expr {double($length) / $count}]
-    set cell [generate sky130_fd_pr__res_high_po_0p35 l $piece nx $count guard 0]
+    set cell [generate sky130_fd_pr__res_high_po_[resistor_width $name] l $piece nx $count guard 0]
     set yc [expr {$band_y + $resistor_y($name)}]
     set xc [expr {$x + $piece / 2 + 2.4}]
     put $cell $xc $yc 90
@@ -633,8 +648,8 @@ band 1.2 {
     segment [run xbuf.xknd vss knb knb 1] -bottom -2.05
     segment [run xbuf.xoffs vss enb shunt] -bottom -0.05
     segment [run xbuf.xofff vss enb fold] -bottom -0.05
-    segment [chain [run xbuf.xkn vss kng shunt 4] [run xbuf.xkv vss kng vout 3] \
-                   [run xbuf.xkv vout kng vss 3] [run xbuf.xkn vss kng shunt 4]] -bottom -2.0
+    segment [chain [run xbuf.xkn shunt kng vss 3] [run xbuf.xkv vss kng vout 5] \
+                   [run xbuf.xkv vout kng vss 5] [run xbuf.xkn vss kng shunt 3]] -bottom -2.0
     segment [run xbuf.xm10 vss shunt vgp] -bottom -2.5 -gap 1.0
     tap vss p -4.6 $x_dev [expr {$pass_centre + $vgp_half + 0.5}]
 
@@ -783,12 +798,13 @@ band 0.6 {
     {vin         0.6}
     {vgp         1.2}
     {shunt       1.8}
+    {kps         2.4}
     {en          5.8}
     {kpg         6.35}
     {kpb         6.9}
 } {
     segment [run xout.xmgoff vin en vgp]
-    segment [run xbuf.xkp vin kpg shunt]
+    segment [run xbuf.xkp kps kpg shunt]
     segment [run xbuf.xkpd vin kpb kpb]
     segment [run xbuf.xoffz vin en z] -bottom 0.39
     tap vin n -3.2 $x_dev [expr {$cursor + 0.3}]
@@ -875,6 +891,7 @@ band 2.2 {
 
 set chains {
     xbuf.xrsh      shunt  shcomp
+    xbuf.xkps      vin    kps
     xbuf.xzl.xrz   z      zref
     xbuf.xzl.xrf   vgp    vgpf
     xbuf.xkpr      kpb    kpg
@@ -907,7 +924,7 @@ set band_top $caps_from
 capacitor_row 0.0 {xbuf.xzl.xcref1 xbuf.xzl.xcref2 xbuf.xzl.xcref3 xbuf.xzl.xcref4}
 capacitor_row 1.3 {xbuf.xzl.xcref5 xbuf.xzl.xcref6 xbuf.xzl.xcref7 xbuf.xzl.xcref8}
 capacitor_row 1.3 {xbuf.xzl.xchf1 xbuf.xzl.xchf2 xbuf.xzl.xchf3 xbuf.xzl.xcf}
-capacitor_row 1.3 {xbuf.xkpc xbuf.xknc xout.xcff xbuf.xcsh1 xbuf.xcsh2}
+capacitor_row 1.3 {xbuf.xkpc xbuf.xknc xout.xcff xbuf.xcsh1}
 set band_top [expr {max($band_top, $devices_top)}]
 
 # ==============================================================================

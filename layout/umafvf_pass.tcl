@@ -2,8 +2,8 @@
 # umafvf_pass.tcl               pass device MPASS and its copy M9
 # ==============================================================================
 
-# Copy ratio of MPASS to M9 (make layout K=20 builds another)
-set K 10
+# Copy ratio of MPASS to M9 (make layout K=10 builds another)
+set K 8
 if {[info exists env(K)] && $env(K) ne ""} {
     set K $env(K)
 }
@@ -21,6 +21,7 @@ set mpass_units  40
 
 # rows and columns of units for each K
 array set grid {
+    8   {5 9}
     10  {4 11}
     20  {6 7}
     40  {5 9}
