@@ -9,7 +9,7 @@ a row of ``signoff/umafvf.toml`` (locked rows from the specification's limits,
 project rows added here); "tcltest" names a test in ``tests/``. Findings whose
 covering row is not yet met are on the pending list (``signoff/pending``).
 Row figures are from ``signoff run signoff/umafvf.toml`` in the sign-off
-step of ``.ci/run`` on 2026-12-24, with the drawn core as extracted; control
+step of ``.ci/run`` on 2026-12-25, with the drawn core as extracted; control
 block figures are from ``signoff sim signoff/umafvf.toml control_block
 --corner C`` at tt, ss_cold and ff_hot on the same day.
 
@@ -34,7 +34,8 @@ The first review's findings, with the fix that went into the design.
      - Gain taken at z, which is held by 15 kohm to a 15 pF integrator and
        by a conductance that follows the pass current; vgp driven at low
        impedance by the folded FVF buffer and M9.
-     - Rows droop (met) and phase_margin_fvf (pending).
+     - Rows droop (met) and phase_margin_fvf (pending at ss_cold and
+       ff_hot).
    * - 2
      - The split pair divides the FVF error only by N+1; with N = 9 the
        accuracy budget overruns.
@@ -46,7 +47,7 @@ The first review's findings, with the fix that went into the design.
    * - 3
      - The buffer's own loop, loaded by the pass gate, has little margin.
      - High
-     - The shunt node carries 2.9 pF behind 2.1 kohm; M9 (K = 10) makes
+     - The shunt node carries 1.5 pF behind about 5 kohm; M9 (K = 8) makes
        vgp's conductance grow with load; pass device at L = 0.18 um.
      - Row phase_margin_buffer (met).
    * - 4
@@ -67,7 +68,7 @@ The first review's findings, with the fix that went into the design.
      - High
      - MC's current is folded into z, and M8, an LVT device 200 um wide
        with its well on z, follows it; the core drives vgp down to
-       0.492 V, 61 mV below the 10 mA need.
+       0.490 V, 62 mV below the 10 mA need.
      - Row regulation_slow (met); ``gate_range`` at every corner and the
        crossings (doc/pass_gate_range.rst).
    * - 7
@@ -91,7 +92,7 @@ The first review's findings, with the fix that went into the design.
        0.85 V/us at ss_cold (0.95 at tt), below the planned 1 V/us,
        since its compensation capacitor was doubled for the outer loop's
        margin at no load.
-     - Rows startup (12.5 us at ss_cold) and bias_startup (met).
+     - Rows startup (12.3 us at ss_cold) and bias_startup (met).
    * - 10
      - A railed loop can print a phase margin.
      - Medium
@@ -142,7 +143,7 @@ The second review's cases, each run on the design as it stands.
      - High
      - Input units of W/L 0.5/16 in moderate inversion: a 60 mV error
        moves vout by 1.3 mV.
-     - Project row fvf_error (pending, 69.3 mV at ff_hot and 1.98 V); the
+     - Project row fvf_error (pending, 70.4 mV at ff_hot and 1.98 V); the
        output error rows stay met.
    * - 4
      - A 3-sigma row on the error magnitude can pass a spread that misses
@@ -182,16 +183,18 @@ the figure of the CI run named at the head of this document.
      - The lag network is gone. z is held by 15 kohm to an integrating
        node and by a conductance that follows the pass current, and
        class-AB kicks drive the shunt node from z within the edge.
-     - Rows droop, overshoot and settling (droop met, at most 141.9 mV; overshoot pending, 163.5 mV at ff_hot; settling met, at most 0.99 us); ``core_block``'s
-       gain and slew figures; ``load_step``'s vctrl_excursion_mv
-       (77 to 156 mV, against 370 mV in the first cut).
+     - Rows droop, overshoot and settling (met, at most 142.5 mV,
+       144.3 mV and 0.75 us); ``core_block``'s gain and slew figures;
+       ``load_step``'s vctrl_excursion_mv (58 to 141 mV, against 370 mV in
+       the first cut).
    * - 13
      - The release held the output at VIN for up to 1.2 us, with M10's
        gate held by a 5 pF Miller capacitor.
      - High
      - The Miller network is gone; xkn discharges the shunt node and xkv
        pulls vout down on a rise of z.
-     - Row overshoot at every corner (met at tt and ss_cold, 163.5 mV at ff_hot, pending).
+     - Row overshoot at every corner (met, 144.3 mV at worst); row
+       overshoot_crossings (pending, 178.5 mV at 125 C).
    * - 14
      - A margin read that the transient does not show (buffer loop,
        ff_hot, 0.1 mA, -89.9 deg).
@@ -207,16 +210,17 @@ the figure of the CI run named at the head of this document.
      - High
      - Faster FVF loop without the lag network; pass device sized at that
        corner (doc/pass_device.rst).
-     - Row psrr_1mhz at 1.62 and 1.98 V (21.8 to 25.4 dB at tt and ff_hot, 11.5 dB at ss_cold and 1.62 V, pending).
+     - Row psrr_1mhz at 1.62 and 1.98 V (21.6 to 25.1 dB at tt and ff_hot,
+       11.5 dB at ss_cold and 1.62 V, pending).
    * - 16
      - Capacitor area that no budget counted (25 pF lag network, 14.5 pF
        in the amplifier).
      - Medium
      - The lag network is gone; the core's MIM is 15 pF at zref, 4.4 pF at
-       zhf, 2.9 pF on the shunt node and 2.5 pF of coupling. The drawn
+       zhf, 1.5 pF on the shunt node and 2.5 pF of coupling. The drawn
        core's area is reported by sign-off.
      - The area figure of ``signoff run signoff/umafvf_core.toml``
-       (33,774 um2); the datasheet's area table is still to be written.
+       (32,045 um2); the datasheet's area table is still to be written.
    * - 17
      - Without the lag network z keeps either its DC level or its pole.
      - High
@@ -228,32 +232,33 @@ the figure of the CI run named at the head of this document.
      - The buffer's own loop had no compensation left once the shunt node
        was bare.
      - High
-     - vgp held at 1.4 mS at light load by M9 (K = 10) and the vgp
-       mirror; the shunt node gets 2.9 pF behind 2.7 kohm.
-     - Rows phase_margin_buffer (met, 46.8 deg at worst) and quiescent (149.9 uA, met).
+     - vgp held at 1.2 mS at light load by M9 (K = 8) and the vgp
+       mirror; the shunt node gets 1.5 pF behind about 5 kohm.
+     - Rows phase_margin_buffer (met, 52.6 deg at worst) and quiescent
+       (148.4 uA, met).
    * - 19
      - At 10 mA nothing lowered the FVF gain, so M9's pole fell below the
        crossover.
      - High
      - The load-following conductance on z lowers the gain with the pass
        current.
-     - Row phase_margin_fvf at 10 mA (met at 10 mA; the row is pending at 0
-       and 0.1 mA); row fvf_gain_10ma of ``signoff/umafvf_core.toml``
+     - Row phase_margin_fvf at 10 mA (met at 10 mA; the row is pending at
+       0 mA at ss_cold and ff_hot); row fvf_gain_10ma of ``signoff/umafvf_core.toml``
        (``core_block``'s gain_20mhz_10ma at most 1, met).
    * - 20
      - The droop estimate was optimistic.
      - Medium
      - Targets set from the refitted estimate; the circuit is judged by
        its own load step.
-     - Rows droop and overshoot at ff_hot (droop met, overshoot pending).
+     - Rows droop and overshoot at ff_hot (met).
    * - 21
      - Supply rejection at 1 MHz had no window against the margins.
      - High
      - Pass device sized at ss_cold, 1.62 V for gm·ro of at least 0.5·K
        (20 for 5 mm, doc/pass_device.rst); outer loop crossing near
        0.8 MHz.
-     - Rows psrr_1mhz at 1.62 V (pending, 11.5 dB at ss_cold) and phase_margin_outer at
-       0 mA (met, 74.3 deg at worst).
+     - Rows psrr_1mhz at 1.62 V (pending, 11.5 dB at ss_cold) and
+       phase_margin_outer at 0 mA (met, 74.6 deg at worst).
 
 4 Load step at the crossings
 ----------------------------

@@ -53,52 +53,63 @@ Verilog-A model and the datasheet are not built yet.
 
 The table below gives each row of the specification and the project's own
 rows, from `signoff run signoff/umafvf.toml` in the sign-off step of
-`.ci/run` on 2026-12-24 (from `spec/values.csv` of that run). Each figure is
-the worst at that corner over the loads and supplies that the row covers,
-and for the mismatch rows it is the 3-sigma value about the mean of 30
-samples. Every figure is taken with the core extracted. A dash marks a
-corner that the row does not cover.
+`.ci/run` on 2026-12-25 (from `spec/values.csv` of that run). Each figure is
+the worst at that corner over the loads, supplies and temperatures that the
+row covers, and for the mismatch rows it is the 3-sigma value about the
+mean of 30 samples. Every figure is taken with the core extracted. A dash
+marks a corner that the row does not cover. The crossing rows run each
+corner's transistors, res and cap at 1.62 and 1.98 V and at -40 and 125 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Whole regulator regulates, typical corner (`function_typical`) | at most 36 mV | 1.426 | — | — | met |
-| Whole regulator regulates, every corner (`function`) | at most 36 mV | 1.426 | 0.949 | 2.323 | met |
-| Output error from 1.200 V, 0 to 10 mA, 1.62 to 1.98 V, 3-sigma mismatch (`accuracy`) | at most 36 mV | 5.356 | 415.8 | 6.434 | missed, pending |
-| Droop, 0.1 to 10 mA load step with 100 ns edges (`droop`) | at most 150 mV | 154.0 | 140.3 | 156.9 | missed, pending |
-| Overshoot, 10 to 0.1 mA load step with 100 ns edges (`overshoot`) | at most 150 mV | 142.4 | 120.7 | 163.5 | missed, pending |
-| Settling to within 1% after either load edge (`settling`) | at most 2 us | 0.7355 | 0.991 | 0.7582 | met |
-| Supply rejection at DC, 10 mA load (`psrr_dc`) | at least 40 dB | 61.24 | 48.37 | 60.09 | met |
-| Supply rejection at 1 MHz, 10 mA load (`psrr_1mhz`) | at least 20 dB | 21.92 | 11.49 | 21.81 | missed, pending |
-| Phase margin of the fast FVF loop, 0 to 10 mA (`phase_margin_fvf`) | at least 45 deg | 39.52 | 38.99 | 35.91 | missed, pending |
-| Phase margin of the folded FVF buffer's local loop, 0 to 10 mA (`phase_margin_buffer`) | at least 45 deg | 49.43 | 46.82 | 51.16 | met |
-| Phase margin of the outer loop, 0 to 10 mA (`phase_margin_outer`) | at least 45 deg | 75.88 | 77.6 | 74.27 | met |
-| Output within 2% after enable, input ramped in 10 us (`startup`) | at most 20 us | 9.84 | 12.46 | 7.479 | met |
+| Whole regulator regulates, typical corner (`function_typical`) | at most 36 mV | 1.428 | — | — | met |
+| Whole regulator regulates, every corner (`function`) | at most 36 mV | 1.428 | 0.952 | 2.331 | met |
+| Output error from 1.200 V, 0 to 10 mA, 1.62 to 1.98 V, 3-sigma mismatch (`accuracy`) | at most 36 mV | 5.450 | 5.100 | 6.467 | met |
+| Droop, 0.1 to 10 mA load step with 100 ns edges (`droop`) | at most 150 mV | 103.9 | 115.1 | 142.5 | met |
+| Overshoot, 10 to 0.1 mA load step with 100 ns edges (`overshoot`) | at most 150 mV | 131.6 | 115.1 | 144.3 | met |
+| Settling to within 1% after either load edge (`settling`) | at most 2 us | 0.533 | 0.721 | 0.751 | met |
+| Supply rejection at DC, 10 mA load (`psrr_dc`) | at least 40 dB | 61.26 | 48.76 | 60.13 | met |
+| Supply rejection at 1 MHz, 10 mA load (`psrr_1mhz`) | at least 20 dB | 21.67 | 11.50 | 21.56 | missed, pending |
+| Phase margin of the fast FVF loop, 0 to 10 mA (`phase_margin_fvf`) | at least 45 deg | 45.10 | 44.10 | 42.07 | missed, pending |
+| Phase margin of the folded FVF buffer's local loop, 0 to 10 mA (`phase_margin_buffer`) | at least 45 deg | 59.00 | 61.61 | 52.61 | met |
+| Phase margin of the outer loop, 0 to 10 mA (`phase_margin_outer`) | at least 45 deg | 76.34 | 77.92 | 74.59 | met |
+| Output within 2% after enable, input ramped in 10 us (`startup`) | at most 20 us | 9.70 | 12.31 | 7.38 | met |
 | Beta-multiplier current within 10% of final, from the end of the ramp (`bias_startup`) | at most 5 us | 0 | 0 | 0 | met |
-| Quiescent current at no load (`quiescent`) | at most 150 uA | 149.9 | — | — | met |
+| Quiescent current at no load (`quiescent`) | at most 150 uA | 148.4 | — | — | met |
 | Model load-step droop against the transistors (`model_agreement`) | at most 20 % | — | — | — | not built, pending |
-| Output error at a 20 mA load (stretch) (`regulation_20ma`) | at most 36 mV | 1.627 | 1.072 | 2.803 | stretch, met |
-| Supply rejection of 30 dB at 1 MHz, 10 mA load (stretch) (`psrr_1mhz_30db`) | at least 30 dB | 21.92 | 11.49 | 21.81 | stretch, missed |
-| Highest signed output error, 3-sigma mismatch (`accuracy_high`) | at most 36 mV | 5.604 | 415.9 | 6.434 | missed, pending |
-| Lowest signed output error, 3-sigma mismatch (`accuracy_low`) | at least -36 mV | -2.676 | -3.543 | -2.102 | met |
-| FVF load error before the split pair divides it (`fvf_error`) | at most 60 mV | 21.87 | 21.91 | 69.27 | missed, pending |
-| Output error up to 10 mA at ss, -40 C, 1.62 V, no mismatch (`regulation_slow`) | at most 36 mV | — | 1.08 | — | met |
-| Highest output while disabled, no load (`disabled_output`) | at most 100 mV | 18.66 | 21.73 | 34.46 | met |
-| Highest output with the reference at 0 V and EN high (`reference_low_output`) | at most 100 mV | 1397 | 969.8 | 1318 | missed, pending |
+| Output error at a 20 mA load (stretch) (`regulation_20ma`) | at most 36 mV | 1.631 | 1.074 | 2.817 | stretch, met |
+| Supply rejection of 30 dB at 1 MHz, 10 mA load (stretch) (`psrr_1mhz_30db`) | at least 30 dB | 21.67 | 11.50 | 21.56 | stretch, missed |
+| Highest signed output error, 3-sigma mismatch (`accuracy_high`) | at most 36 mV | 5.625 | 5.694 | 6.467 | met |
+| Lowest signed output error, 3-sigma mismatch (`accuracy_low`) | at least -36 mV | -2.638 | -3.656 | -2.041 | met |
+| FVF load error before the split pair divides it (`fvf_error`) | at most 60 mV | 22.04 | 21.36 | 70.35 | missed, pending |
+| Output error up to 10 mA at ss, -40 C, 1.62 V, no mismatch (`regulation_slow`) | at most 36 mV | — | 1.059 | — | met |
+| Droop after either edge, input and temperature crossed (`droop_crossings`) | at most 150 mV | 119.7 | 129.2 | 142.5 | met |
+| Droop after either edge, tt at 1.62 and 1.98 V (`droop_typical_input`) | at most 150 mV | 120.1 | — | — | met |
+| Overshoot after either edge, input and temperature crossed (`overshoot_crossings`) | at most 150 mV | 176.0 | 178.5 | 162.4 | missed, pending |
+| Overshoot after either edge, tt at 1.62 and 1.98 V (`overshoot_typical_input`) | at most 150 mV | 126.1 | — | — | met |
+| Change of droop and overshoot when the time step is halved (`step_convergence`) | at most 1 mV | 0.007 | 0.015 | 0.014 | met |
+| The same, input and temperature crossed (`step_convergence_crossings`) | at most 1 mV | 0.025 | 0.086 | 0.018 | met |
+| The same, tt at 1.62 and 1.98 V (`step_convergence_typical_input`) | at most 1 mV | 0.021 | — | — | met |
+| Highest output while disabled, no load (`disabled_output`) | at most 100 mV | 18.53 | 20.85 | 33.53 | met |
+| Highest output with the reference at 0 V and EN high (`reference_low_output`) | at most 100 mV | 1448 | 1495 | 1316 | missed, pending |
 
-The supply current at 10 mA is 11.55 mA at tt and 1.62 V, 11.27 mA at tt
-and 1.98 V, 11.67 mA at ss_cold and 1.62 V and 11.21 mA at ff_hot and 1.98 V
-(the dc bench's supply_10ma_ma in the same run, nominal samples). Most of the excess
-over the load is M9, a 1:10 copy of the pass device, with the smaller
-pass-current copies of the z load; both are free of the quiescent row.
+The supply current at 10 mA is 11.89 mA at tt and 1.62 V, 11.53 mA at tt
+and 1.98 V, 12.05 mA at ss_cold and 1.62 V and 11.44 mA at ff_hot and 1.98 V
+(the dc bench's supply_10ma_ma, nominal samples, from `signoff sim
+signoff/umafvf.toml dc --corner C` on 2026-12-25 with the cells of the CI
+run). Most of the excess over the load is M9, a 1:8 copy of the pass
+device, with the smaller pass-current copies of the z load; both are free
+of the quiescent row.
 
 The drawn core is shown below (`doc/umafvf_core.png`, rendered by
-`layout/render.py`). It measures 182.76 um by 184.80 um, 33,774 um2, with
-the 5 mm pass device and M9 in one array at the bottom, M9 at its centroid
-column, the NMOS sinks and the PMOS mirrors in common-centroid rows above
-it, and the MIM capacitors in rows over the device bands. Its sign-off
-(`signoff run signoff/umafvf_core.toml` in the same CI run) reads 5.6 pF of
-wiring (umafvf_core.wiring_fF) and holds one row of the core alone, the gain from vout to the pass gate at 20 MHz and
-10 mA (at most 1, met).
+`layout/render.py`). It measures 166.64 um by 192.30 um, 32,045 um2, with
+the 5 mm pass device and M9 in one array of 5 by 9 units at the bottom, M9
+in its centre column, the NMOS sinks and the PMOS mirrors in common-centroid
+rows above it, and the MIM capacitors in rows over the device bands. Its
+sign-off (`signoff run signoff/umafvf_core.toml` in the same CI run) reads
+5.6 pF of wiring (umafvf_core.wiring_fF) and holds one row of the core
+alone, the gain from vout to the pass gate at 20 MHz and 10 mA (at most 1,
+met with 0.39 at worst).
 
 ![umafvf_core](doc/umafvf_core.png)
 
