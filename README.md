@@ -42,11 +42,16 @@ a 0.25 ns step and again at 0.125 ns, and droop and overshoot are read after
 either edge. Its droop, overshoot and settling, the buffer and outer loop
 margins, the DC rows and the accuracy rows are met at every corner, and the
 droop at every crossing of input and temperature with res and cap following
-the transistors. The rows still missed are
+the transistors. The FVF loop margin also runs at each load point at those
+crossings, and on the schematic at the three sign-off corners
+(`signoff/umafvf_schematic.toml`); the buffer and outer loop margins are
+not yet run on the schematic. The rows still missed are
 listed in `signoff/pending` with their figures, reasons and the records of
 the attempts: the release overshoot at 125 C with slow and typical
 transistors and at ff, 125 C, 1.62 V, the FVF margin at no load at ss_cold
-and ff_hot, supply rejection at 1 MHz at ss_cold and 1.62 V, the FVF load
+and ff_hot and at most crossings, the FVF margin at 1 mA at 1.98 V and
+-40 C (37.2 deg at ff, extracted) and on the schematic at ff_hot (40.2 deg),
+and at 1 and 10 mA at ff_hot (43.5 and 43.9 deg, extracted), supply rejection at 1 MHz at ss_cold and 1.62 V, the FVF load
 error at ff_hot, the output with the reference at 0 V, and the load step at
 the crossing of ff, 125 C with high res and cap (`make crossings`). The
 Verilog-A model and the datasheet are not built yet.
@@ -168,7 +173,7 @@ configuration in `signoff/`.
 | `benches/` | ngspice decks, one per row; the loop-gain bench is `loop.tcl`, which splits the loop's net in the netlist and runs `loop.sp` |
 | `meas/` | Tcl measurements run as the benches' post scripts |
 | `layout/` | The Magic script of the core, the pass array it places, the finger merge of the extraction and the picture script |
-| `signoff/` | The configurations (the regulator and the drawn core), the copy of the locked limits and the pending list |
+| `signoff/` | The configurations (the regulator, the FVF loop on the schematic and the drawn core), the copy of the locked limits and the pending list |
 | `tests/` | tcltest suite; `tests/cases/` holds synthetic waveforms written by `tests/cases/generate.tcl` |
 | `doc/` | Review table, pass device and gate range, crossings, loop margins against small steps, the picture of the core and one note per design failure (`doc/failures/`) |
 
@@ -183,8 +188,10 @@ the Tcl scripts in `meas/`.
 The loop-gain benches break each loop with a two-sided probe (voltage and
 current injection). The outer loop is broken at the amplifier output vbuf,
 at the level shifter M6 and the one-weighted input device. The buffer's own
-loop is broken at M10's gate. The FVF loop is broken at the buffer input (M8's
-gate on z), on its path to the pass gate. Broken at the pass gates
+loop is broken at M10's gate. The FVF loop is broken at z, the buffer input:
+M8's gate, M8's n-well (tied to z) and the top plates of the two kick
+coupling capacitors (xkpc, xknc) are moved to the probe's load side, on the
+loop's paths to the pass gate and the shunt node. Broken at the pass gates
 themselves, the loop's return at DC runs through the 0.1 ohm pin and the
 vin-referenced z node with the wrong sign, so the double-injection gain is
 negative at DC and no margin can be read there. In runs of both break points
