@@ -280,3 +280,24 @@ crossings of input and temperature.
      - High
      - M10 40 um, droop kick degenerated, M9 1:8, vref filtered.
      - Rows droop_crossings, overshoot_crossings, step_convergence.
+
+5 FVF margin at 1 mA
+--------------------
+
+The FVF loop was run at each load point at the crossings and on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - 1 mA, 1.98 V, -40 C: FVF margin 37.2 deg; schematic ff_hot 40.2 deg.
+     - Medium
+     - None kept: damping z costs the droop (doc/failures/core-fvf-margin-1ma.rst).
+     - Rows phase_margin_fvf_1ma_crossings, umafvf_schematic (pending).

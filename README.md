@@ -97,6 +97,20 @@ corner's transistors, res and cap at 1.62 and 1.98 V and at -40 and 125 C.
 | The same, tt at 1.62 and 1.98 V (`step_convergence_typical_input`) | at most 1 mV | 0.021 | — | — | met |
 | Highest output while disabled, no load (`disabled_output`) | at most 100 mV | 18.53 | 20.85 | 33.53 | met |
 | Highest output with the reference at 0 V and EN high (`reference_low_output`) | at most 100 mV | 1448 | 1495 | 1316 | missed, pending |
+| FVF loop margin at no load, input and temperature crossed (`phase_margin_fvf_0ma_crossings`) | at least 45 deg | 40.56 | 44.10 | 39.90 | missed, pending |
+| FVF loop margin at 0.1 mA, input and temperature crossed (`phase_margin_fvf_0p1ma_crossings`) | at least 45 deg | 50.58 | 49.57 | 48.48 | met |
+| FVF loop margin at 1 mA, input and temperature crossed (`phase_margin_fvf_1ma_crossings`) | at least 45 deg | 39.81 | 39.97 | 37.22 | missed, pending |
+| FVF loop margin at 10 mA, input and temperature crossed (`phase_margin_fvf_10ma_crossings`) | at least 45 deg | 45.94 | 47.93 | 43.86 | missed, pending |
+
+The FVF loop on the schematic (`signoff run signoff/umafvf_schematic.toml`
+in the same CI run), at the three sign-off corners:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| FVF loop margin at no load, schematic (`phase_margin_fvf_0ma`) | at least 45 deg | 51.25 | 48.63 | 47.12 | met |
+| FVF loop margin at 0.1 mA, schematic (`phase_margin_fvf_0p1ma`) | at least 45 deg | 63.30 | 61.54 | 56.62 | met |
+| FVF loop margin at 1 mA, schematic (`phase_margin_fvf_1ma`) | at least 45 deg | 45.74 | 49.59 | 40.17 | missed, pending |
+| FVF loop margin at 10 mA, schematic (`phase_margin_fvf_10ma`) | at least 45 deg | 47.74 | 74.48 | 41.95 | missed, pending |
 
 The supply current at 10 mA is 11.89 mA at tt and 1.62 V, 11.53 mA at tt
 and 1.98 V, 12.05 mA at ss_cold and 1.62 V and 11.44 mA at ff_hot and 1.98 V
