@@ -74,9 +74,9 @@ At 1 mA the FVF loop crosses unity at 25 to 30 MHz, near the pass gate's
 pole and the fold's second pole, and the crossover rises with the
 transistors' gain at -40 C and 1.98 V. The 5.4 pF on vref, which holds the
 reference pin against the output's edge coupled through the 49-unit input
-pair, costs 3 to 4 deg there: with those capacitors removed the margin at
+pair, costs 2.5 to 4.2 deg there: with those capacitors removed the margin at
 1 mA reads 40.7 deg at ff, -40 C, 1.98 V and 44.1 deg on the schematic at
-ff_hot, while the margin at no load falls by 5 to 8 deg at every corner
+ff_hot, while the margin at no load falls by 4.7 to 8.3 deg at every corner
 (31.6 deg at ff, -40 C, 1.98 V). So the reference capacitance is one cause,
 not the whole of it.
 
