@@ -70,9 +70,10 @@ then left out of the loop; that run is not a margin of this circuit.
 2 Cause
 -------
 
-At 1 mA the FVF loop crosses unity at 25 to 30 MHz, near the pass gate's
-pole and the fold's second pole, and the crossover rises with the
-transistors' gain at -40 C and 1.98 V. The 5.4 pF on vref, which holds the
+At 1 mA the FVF loop crosses unity at 23 to 29 MHz (ugf_mhz_1ma of the
+loop_fvf bench in the CI run of 2026-12-25: 23.0 MHz at ff_hot, 29.3 MHz at
+ff, -40 C, 1.98 V), and the crossover rises with the transistors' gain at
+-40 C and 1.98 V. The 5.4 pF on vref, which holds the
 reference pin against the output's edge coupled through the 49-unit input
 pair, costs 2.5 to 4.2 deg there: with those capacitors removed the margin at
 1 mA reads 40.7 deg at ff, -40 C, 1.98 V and 44.1 deg on the schematic at
@@ -81,12 +82,16 @@ ff_hot, while the margin at no load falls by 4.7 to 8.3 deg at every corner
 not the whole of it.
 
 At 1 mA the loop crosses unity where its phase falls fastest: on the
-extracted core at ff, -40 C, 1.98 V it goes from -127 deg at 21 MHz to
--144 deg at 30 MHz and -161 deg at 42 MHz. The lag comes from the z node,
-the fold cascode, whose gate node vbc is held only by a 0.5 um diode, and
-the pass gate, which carries about 1 pF of wiring in the extraction. At
-1.62 V the transistors' gain is lower, the crossover falls to about 23 MHz
-and the margin is 48 deg.
+extracted core at ff, -40 C, 1.98 V the return ratio in the bench's
+loop_1ma.txt goes from -127 deg at 21 MHz to -144 deg at 30 MHz and
+-161 deg at 42 MHz. A run of the bench's deck with the voltage probe alone
+and the inner nodes saved (not a sign-off bench) puts about 37 deg of the
+lag at 30 MHz between vout and z, in the z node and the fold cascode,
+whose gate node vbc is held only by a 0.5 um diode, and about 16 deg in
+the buffer from z to the pass gate. The extracted netlist gives the pass
+gate 0.98 pF of wiring capacitance. At 1.62 V the transistors' gain is
+lower: the crossover falls to 24.2 MHz and the margin is 48.0 deg (the
+same CI run).
 
 3 Attempts
 ----------
@@ -175,7 +180,8 @@ load_step bench on the same copies.
      - 50.0
      - Schematic at 1 mA: 43.6 deg at ff cold, 48.0 at tt cold. Extracted
        at 10 mA: 35.3 deg at ff_hot, 39.1 at ff cold
-     - Left out: extracted, the cascode's gain rises 1.7 to 3.5 dB and the
+     - Left out: extracted, the loop gain near the crossover rises 1.7 dB
+       at 1 mA and 3.5 dB at 10 mA (the bench's loop files) and the
        crossover moves up
 
 On the schematic the loads of the two doubled versions were run at ff_hot
